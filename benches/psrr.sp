@@ -1,0 +1,37 @@
+psrr: supply ripple to the differential output at 1 MHz
+.include $ROOT/spice/devglass_amp.spice
+.include $ROOT/benches/lib/disk.sp
+.include $ROOT/benches/lib/pads.sp
+.include $ROOT/benches/lib/iref.sp
+
+Vdd vdd 0 dc {vdd} ac {ripple}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vlevel vlevel 0 0
+Xref vdd iref iref_src
+Xamp vdd vss iref en vlevel inp inn outp outn vbn_sq devglass_amp
+Xpads outp outn inp inn vss pads
+Xdisk outp outn inp inn disk_open
+Itest inn inp dc 0 ac {1 - ripple}
+.param ripple=1
+
+.control
+op
+let out_cm_v = (v(outp) + v(outn))/2
+let load_headroom_v = v(vdd) - out_cm_v
+let tail_v = v(xamp.xcore.tail)
+let offset_mv = 1e3*(v(outp) - v(outn))
+print out_cm_v load_headroom_v tail_v offset_mv
+
+ac lin 1 1e6 1e6
+let atten_db = -db(v(outp) - v(outn))
+print atten_db
+
+* transresistance of the same sample, for the seeds whose bias has moved
+alterparam ripple=0
+reset
+ac lin 1 61e6 61e6
+let rt_kohm = mag(v(outp) - v(outn))/1e3
+print rt_kohm
+.endc
+.end

@@ -1,0 +1,67 @@
+stability: DM and CMFB loops by two injections, motional branch removed
+.include $ROOT/benches/lib/pads.sp
+.include $ROOT/benches/lib/iref.sp
+.include $ROOT/benches/lib/tian.sp
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd}
+Vlevel vlevel 0 0
+Xref vdd iref iref_src
+
+* amplifier wired as in devglass_amp, opened at the pair's gates and at vcmfb
+Xcore vdd vss gatep gaten outp outn vbn vbp vcmfb_gate tia_core
+Xfeedback inp inn outp outn vlevel vss feedback
+Xcmfb vdd vss outp outn vcmfb vbn vbp cmfb
+Xbias vdd vss iref en vbn vbp vbn_sq bias_filter
+Xpads outp outn inp inn vss pads
+C3p outp inp 8f
+C3n outn inn 8f
+
+* DM probe at the gates
+Vdmp gatep inp dc 0 ac {0.5*dmv}
+Vdmn gaten inn dc 0 ac {-0.5*dmv}
+Idmp 0 gatep dc 0 ac {0.5*dmi}
+Idmn 0 gaten dc 0 ac {-0.5*dmi}
+
+* CM probe at vcmfb
+Vcm vcmfb_gate vcmfb dc 0 ac {cmv}
+Icm 0 vcmfb_gate dc 0 ac {cmi}
+.param dmv=1 dmi=0 cmv=0 cmi=0
+
+.control
+ac dec 50 1e5 20e9
+let dm_tv = -(v(inp)-v(inn))/(v(gatep)-v(gaten))
+
+alterparam dmv=0
+alterparam dmi=1
+reset
+ac dec 50 1e5 20e9
+let dm_loop = tian(ac1.dm_tv, i(vdmp)-i(vdmn))
+let dm_mag = mag(dm_loop)
+let dm_phase = 180/pi*cph(dm_loop)
+meas ac dm_unity_hz when dm_mag=1 fall=1
+meas ac dm_unity_phase find dm_phase when dm_mag=1 fall=1
+let dm_pm_deg = 180 + dm_unity_phase
+print dm_pm_deg
+
+alterparam dmi=0
+alterparam cmv=1
+reset
+ac dec 50 1e5 20e9
+let cm_tv = -v(vcmfb)/v(vcmfb_gate)
+
+alterparam cmv=0
+alterparam cmi=1
+reset
+ac dec 50 1e5 20e9
+let cm_loop = tian(ac3.cm_tv, i(vcm))
+let cm_mag = mag(cm_loop)
+let cm_phase = 180/pi*cph(cm_loop)
+meas ac cmfb_unity_hz when cm_mag=1 fall=1
+meas ac cmfb_unity_phase find cm_phase when cm_mag=1 fall=1
+meas ac cmfb_dc_gain find cm_mag at=1e5
+let cmfb_pm_deg = 180 + cmfb_unity_phase
+print cmfb_pm_deg
+.endc
+.end
