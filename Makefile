@@ -4,11 +4,14 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/devglass.toml
 CORNER ?= tt
+VDD ?=
+TEMP ?=
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist rtl check unit signoff clean
+.PHONY: all netlist rtl check unit signoff clean loopgain psrr osc testmode
 
 all: netlist rtl
 
@@ -19,6 +22,27 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build $<
 	@test -s $@
+
+rtl: build/devglass_count.vvp
+
+build/devglass_count.vvp: rtl/devglass_count_cosim.sv rtl/devglass_count.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -s devglass_count_cosim -o $@ rtl/devglass_count_cosim.sv rtl/devglass_count.sv
+	yosys -q -p "read_slang rtl/devglass_count.sv; synth -top devglass_count; check -assert" > build/devglass_count.yosys.log
+
+# Benches by name, one corner at a time
+osc loopgain psrr testmode: netlist rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
+
+# README test command: unit tests, then every sign-off configuration
+check: netlist rtl unit signoff
+
+unit: netlist rtl
+	python3 -m pytest -q tests
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: netlist rtl
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -5,5 +5,5 @@ V1 a 0 0
 op
 let other = vector(10)
 .endc
-.include ../../benches/lib/zero_phase.sp
+.include $ROOT/benches/lib/zero_phase.sp
 .end

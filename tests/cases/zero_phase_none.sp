@@ -8,5 +8,5 @@ let phase = (100 - index)*pi/180
 let gain = 10^((-30 + 0.1*index)/20)
 let loop = gain*cos(phase) + j(1)*gain*sin(phase)
 .endc
-.include ../../benches/lib/zero_phase.sp
+.include $ROOT/benches/lib/zero_phase.sp
 .end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and worked from the requirements and the plan alone. A second reading of the plan
+against the specification added three more cases. Each finding below has its
+failing case, how bad it is, what we changed, and the test or run that covers it.
+Where the covering test does not exist yet, the table says so, and the part stays
+on ``signoff/pending``.
+
+Figures quoted here come from the schematic at the named corner, run through
+``signoff sim`` on the configuration ``signoff/devglass.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Disk fixture with rounded Lx and Cx resonates 1.6 kHz low. At 61 MHz the
+       branch is mostly reactive and loop gain reads near zero with a good
+       amplifier.
+     - high
+     - Lx and Cx are ``.param`` expressions of f0, Q and Rx in the fixture.
+     - ``tests/test_disk.py``: 15 kΩ within 0.1 % and under 0.5° at 61 MHz, and
+       the same deck with four-digit values fails. Every loopgain run prints
+       ``branch_x_ratio`` (6e-11 at tt). Exists.
+   * - 2
+     - TEST path DC-coupled: a tone about 0 V pulls 35 µA out of inp, starves the
+       tail and stops the clock. Count 0 against 80.
+     - high
+     - test_mux has 2 pF of MIM in series after the 20 kΩ, mirrored on inn. The
+       tone is 0.4 V about 0 V.
+     - testmode at every corner with a 0 V-mean tone. The DC run with TEST on and
+       no tone (DM offset, tail current against TEST off) is the ``testmode_dc``
+       bench. The tone sweeps at 0 V and 0.9 V DC, 0.1 V and 0.8 V amplitude, are
+       still to come.
+   * - 3
+     - Count logic repeats an old count after a stopped clock, and loses the
+       first gated edge.
+     - high
+     - start clears the clk-domain counter asynchronously, released through a
+       synchroniser. Every gated edge counts. The testmode tone is 50.3 MHz.
+     - RTL bench in ``tests/rtl`` (stopped clock reads 0, 40 start phases a
+       window). testmode with the 16-cycle window. The logic bench around the
+       model is still to come.
+   * - 4
+     - Gate-line filter too small for a 50 kHz pole when the diode runs at the
+       tail's current density.
+     - medium
+     - Each filtered line has its own diode at 1 µA, 40 pF of MIM a line. The
+       diodes are series stacks of the mirror's unit finger, so the large ratios
+       stay matched.
+     - ``startup`` at every corner (82 µs at ss_cold). ``psrr`` with 20 seeds.
+       An AC run printing each line's pole is still to come.
+   * - 5
+     - DM loop budget did not close with the 0.3 pF input pad. The C3 gain and
+       the carrier phase trade against each other.
+     - medium
+     - About 10 fF of MIM across each Rf. Carrier phase between 7° and 30°.
+     - ``stability`` and ``spurious`` at every corner, with ``loopgain`` phase
+       beside them in the table below. Exists.
+   * - 6
+     - Swing. The downswing is one Vth of the lvt pair, so clipping is one-sided
+       and the planned symmetric limiter was wrong.
+     - medium
+     - The osc preset is 20 µA. The model's limiter is one-sided.
+     - ``osc`` at every corner. The ff_hot runs at 12, 20 and 40 µA are still to
+       come.
+   * - 7
+     - Model count. A trapezoidal discrete LC warps the frequency by several
+       counts in the 1024-cycle window.
+     - medium
+     - Exact rotation of the LC state, whole-unit step, start at the operating
+       amplitude.
+     - Model test on 10,000 disk cycles, still to come with the model.
+   * - 8
+     - Integration method. Gear loses 11 % of a lossless tank's amplitude over
+       300 cycles, more than the drift signal.
+     - medium
+     - The osc and power decks use trap at no more than T0/200 a step. Nothing
+       sets gear globally.
+     - ``tests/test_disk.py``: the shorted disk reads −0.722 % over 300 cycles,
+       and gear and a swapped ratio both fail. Exists.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The fixed loads and the tail mirror separate 1 µA diodes, so their ratio
+       error adds. If it exceeds the CMFB's range, the outputs rise until the
+       loads leave saturation, and a seed can still pass the supply rejection
+       row with both outputs stuck.
+     - high
+     - The CMFB share is a third of the load current. The unit devices of both
+       diodes are series stacks of the mirrors' own fingers. At ss_cold, 300
+       samples give an output CM sigma of 19 mV, and the worst sample keeps
+       0.58 V of load headroom and 0.18 V on the tail.
+     - ``psrr`` prints the output CM headroom, tail voltage and transresistance
+       of every seed, held by rows of our own configuration (at least 0.45 V,
+       0.12 V and 30 kΩ). Exists.
+   * - 10
+     - A one-way disk model leaves the amplifier's input resistance out of the
+       loop, so loop gain reads about 0.2 high.
+     - medium
+     - The disk's branch is driven by v(outp, outn) − v(inp, inn), so the sense
+       voltage opposes the motion. The loop is still broken at the sense CCCS.
+     - ``benches/lib/disk.sp``, used by loopgain, psrr, osc and power.
+       ``tests/test_disk.py`` checks the sense voltage term. Exists.
+   * - 11
+     - Duty measured at 20 µA, under half the amplitude at which the oscillator
+       runs, never sees the clipping state.
+     - medium
+     - osc keeps the 20 µA run for drift and measures duty in a second run that
+       settles at the operating amplitude.
+     - ``osc`` prints ``duty_pct`` from that run and the amplitude it settled at.

@@ -1,0 +1,13 @@
+duty: pulse of known duty 60 % at 61 MHz with 100 ps edges
+.param period={1/61e6}
+Vclk clk 0 pulse(0 1.8 0.3n 100p 100p {60/100*period - 100p} {period})
+Rclk clk 0 1k
+.control
+tran 82p 400n 0 82p
+let square = v(clk)
+let duty_level = 0.9
+let duty_from = 100n
+let duty_cycles = 10
+.endc
+.include $ROOT/benches/lib/duty.sp
+.end

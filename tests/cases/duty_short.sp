@@ -1,0 +1,13 @@
+duty: window longer than the run
+.param period={1/61e6}
+Vclk clk 0 pulse(0 1.8 0.3n 100p 100p {40/100*period - 100p} {period})
+Rclk clk 0 1k
+.control
+tran 82p 400n 0 82p
+let square = v(clk)
+let duty_level = 0.9
+let duty_from = 100n
+let duty_cycles = 30
+.endc
+.include $ROOT/benches/lib/duty.sp
+.end

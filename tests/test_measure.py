@@ -1,0 +1,91 @@
+"""Measurements of our own used by the benches: zero-phase gain, settling, duty, two injections."""
+
+import pytest
+
+from conftest import ROOT, replace_once
+
+LIB = ROOT / "benches" / "lib"
+
+
+# Zero-phase loop gain
+
+def test_zero_phase_takes_the_higher_of_two_crossings(spice):
+    run = spice.run("zero_phase_two.sp")
+    assert run.figure("gain_db") == pytest.approx(-10.8, abs=1e-6)
+    assert run.figure("zero_crossings") == 2
+
+
+def test_zero_phase_takes_the_higher_crossing_in_either_order(spice):
+    run = spice.run("zero_phase_two_reversed.sp")
+    assert run.figure("gain_db") == pytest.approx(-12.0, abs=1e-6)
+    assert run.figure("zero_crossings") == 2
+
+
+def test_zero_phase_without_a_crossing_takes_the_closest_point(spice):
+    run = spice.run("zero_phase_none.sp")
+    assert run.figure("gain_db") == pytest.approx(-22.0, abs=1e-6)
+    assert run.figure("zero_crossings") == 0
+
+
+def test_zero_phase_fails_without_its_vector(spice):
+    run = spice.run("zero_phase_missing.sp")
+    assert run.returncode != 0
+    assert "gain_db" not in run.figures
+
+
+# Settling time
+
+@pytest.mark.parametrize("case", ["settle_ab.sp", "settle_ba.sp"])
+def test_settle_is_set_by_the_slower_signal(spice, case):
+    # 10 us time constant: 1 % after 10 us * ln(100) = 46.05 us
+    assert spice.run(case).figure("settle_us") == pytest.approx(46.05, abs=0.1)
+
+
+def test_settle_fails_when_the_run_ends_while_settling(spice):
+    run = spice.run("settle_short.sp")
+    assert run.returncode != 0
+    assert "settle_us" not in run.figures
+
+
+def test_settle_fails_without_both_vectors(spice):
+    run = spice.run("settle_missing.sp")
+    assert run.returncode != 0
+    assert "settle_us" not in run.figures
+
+
+# Duty cycle
+
+@pytest.mark.parametrize("case, duty", [("duty_40.sp", 40.0), ("duty_60.sp", 60.0), ("duty_inverted.sp", 60.0)])
+def test_duty_of_known_pulses(spice, case, duty):
+    assert spice.run(case).figure("duty_pct") == pytest.approx(duty, abs=0.05)
+
+
+def test_duty_fails_when_the_window_outruns_the_run(spice):
+    run = spice.run("duty_short.sp")
+    assert run.returncode != 0
+    assert "duty_pct" not in run.figures
+
+
+def test_duty_fails_without_its_vector(spice):
+    run = spice.run("duty_missing.sp")
+    assert run.returncode != 0
+    assert "duty_pct" not in run.figures
+
+
+# Two injections
+
+def test_tian_matches_the_known_return_ratio(spice):
+    run = spice.run("tian_known.sp")
+    assert run.figure("loop_mag") == pytest.approx(8.651, rel=1e-3)
+    assert abs(run.figure("magnitude_error")) < 1e-6
+    assert abs(run.figure("phase_error_deg")) < 1e-4
+
+
+def test_tian_with_a_swapped_sign_misses(spice):
+    # The voltage return ratio taken without its minus sign must not pass
+    copy = spice.library("tian_swapped.sp", replace_once(
+        (LIB / "tian.sp").read_text(), "define tian(tv, ix) (tv*ix", "define tian(tv, ix) (-tv*ix"))
+    swapped = replace_once(copy.read_text(), "(tv + ix/(1 - ix) + 2)", "(-tv + ix/(1 - ix) + 2)")
+    copy.write_text(swapped)
+    run = spice.run("tian_known.sp", [("$ROOT/benches/lib/tian.sp", str(copy))])
+    assert abs(run.figure("magnitude_error")) > 0.01 or abs(run.figure("phase_error_deg")) > 1
