@@ -1,14 +1,20 @@
 noise: input-referred noise current at 61 MHz (.noise estimate)
 .include $ROOT/spice/devglass_amp.spice
+.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
+.include $ROOT/benches/lib/clkload.sp
+.include $ROOT/benches/lib/tester.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+Vtest test 0 0
 Vlevel vlevel 0 0
 Xref vdd iref iref_src
-Xamp vdd vss iref en vlevel inp inn outp outn vbn_sq devglass_amp
+Xtester test_pad tester amplitude=0
+Xdut vdd vss iref en test test_pad vlevel inp inn outp outn clk devglass
+Xload vdd vss clk clkload
 Xpads outp outn inp inn vss pads
 C3p outp inp 8f
 C3n outn inn 8f
@@ -20,9 +26,10 @@ setplot noise1
 
 * feedback resistors' share of the output noise power
 let rf_power = 0
-let rf_power = "onoise_r.xamp.xfeedback.xr1.x0.rbody"^2 + "onoise_r.xamp.xfeedback.xr1.x0.rhead"^2 + "onoise_r.xamp.xfeedback.xr2.x0.rbody"^2 + "onoise_r.xamp.xfeedback.xr2.x0.rhead"^2 +
-+ "onoise_r.xamp.xfeedback.xr3.x0.rbody"^2 +
-+ "onoise_r.xamp.xfeedback.xr3.x0.rhead"^2 + "onoise_r.xamp.xfeedback.xr4.x0.rbody"^2 + "onoise_r.xamp.xfeedback.xr4.x0.rhead"^2
+let rf_power = "onoise_r.xdut.xamp.xfeedback.xr1.x0.rbody"^2 + "onoise_r.xdut.xamp.xfeedback.xr1.x0.rhead"^2 +
++ "onoise_r.xdut.xamp.xfeedback.xr2.x0.rbody"^2 + "onoise_r.xdut.xamp.xfeedback.xr2.x0.rhead"^2 +
++ "onoise_r.xdut.xamp.xfeedback.xr3.x0.rbody"^2 + "onoise_r.xdut.xamp.xfeedback.xr3.x0.rhead"^2 +
++ "onoise_r.xdut.xamp.xfeedback.xr4.x0.rbody"^2 + "onoise_r.xdut.xamp.xfeedback.xr4.x0.rhead"^2
 if rf_power <= 0
   echo "Error: no noise from the feedback resistors"
   quit 1

@@ -52,6 +52,7 @@ let square = v(clk)
 let duty_level = 0.5*vecmax(v(vdd))
 let duty_from = 4.0u
 let duty_cycles = 50
-.endc
+set figure = duty_pct
 .include $ROOT/benches/lib/duty.sp
+.endc
 .end

@@ -1,15 +1,21 @@
 psrr: supply ripple to the differential output at 1 MHz
 .include $ROOT/spice/devglass_amp.spice
+.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/disk.sp
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
+.include $ROOT/benches/lib/clkload.sp
+.include $ROOT/benches/lib/tester.sp
 
 Vdd vdd 0 dc {vdd} ac {ripple}
 Vss vss 0 0
 Ven en 0 {vdd}
+Vtest test 0 0
 Vlevel vlevel 0 0
 Xref vdd iref iref_src
-Xamp vdd vss iref en vlevel inp inn outp outn vbn_sq devglass_amp
+Xtester test_pad tester amplitude=0
+Xdut vdd vss iref en test test_pad vlevel inp inn outp outn clk devglass
+Xload vdd vss clk clkload
 Xpads outp outn inp inn vss pads
 Xdisk outp outn inp inn disk_open
 Itest inn inp dc 0 ac {1 - ripple}
@@ -19,7 +25,7 @@ Itest inn inp dc 0 ac {1 - ripple}
 op
 let out_cm_v = (v(outp) + v(outn))/2
 let load_headroom_v = v(vdd) - out_cm_v
-let tail_v = v(xamp.xcore.tail)
+let tail_v = v(xdut.xamp.xcore.tail)
 let offset_mv = 1e3*(v(outp) - v(outn))
 print out_cm_v load_headroom_v tail_v offset_mv
 

@@ -1,14 +1,20 @@
 spurious: feedthrough loop with the motional branch removed
 .include $ROOT/spice/devglass_amp.spice
+.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
+.include $ROOT/benches/lib/clkload.sp
+.include $ROOT/benches/lib/tester.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+Vtest test 0 0
 Vlevel vlevel 0 0
 Xref vdd iref iref_src
-Xamp vdd vss iref en vlevel inp inn outp outn vbn_sq devglass_amp
+Xtester test_pad tester amplitude=0
+Xdut vdd vss iref en test test_pad vlevel inp inn outp outn clk devglass
+Xload vdd vss clk clkload
 Xpads outp outn inp inn vss pads
 
 * C3 driven DM at its far ends; replicas keep the 8 fF on the outputs

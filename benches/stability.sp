@@ -1,19 +1,26 @@
 stability: DM and CMFB loops by two injections, motional branch removed
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
+.include $ROOT/benches/lib/clkload.sp
+.include $ROOT/benches/lib/tester.sp
 .include $ROOT/benches/lib/tian.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
+Vtest test 0 0
 Vlevel vlevel 0 0
 Xref vdd iref iref_src
 
-* amplifier wired as in devglass_amp, opened at the pair's gates and at vcmfb
+* devglass wired as in its netlist, opened at the pair's gates and at vcmfb
 Xcore vdd vss gatep gaten outp outn vbn vbp vcmfb_gate tia_core
 Xfeedback inp inn outp outn vlevel vss feedback
 Xcmfb vdd vss outp outn vcmfb vbn vbp cmfb
 Xbias vdd vss iref en vbn vbp vbn_sq bias_filter
+Xsquarer vdd vss outp outn vbn_sq en clk squarer
+Xmux vdd vss test test_pad inp inn test_mux
+Xtester test_pad tester amplitude=0
+Xload vdd vss clk clkload
 Xpads outp outn inp inn vss pads
 C3p outp inp 8f
 C3n outn inn 8f

@@ -1,7 +1,7 @@
 * Duty cycle of the vector square over duty_cycles whole periods from duty_from
-* Include after the bench's own .control block, which runs tran and sets square,
-* duty_level, duty_from and duty_cycles.
-.control
+* Include inside .control after tran, with square, duty_level, duty_from and
+* duty_cycles set; the result is printed under the name in the variable figure.
+* The window's edges are left in dc_start and dc_stop.
 let dc_count = 0
 let dc_count = length(square)
 if dc_count < 10
@@ -40,5 +40,4 @@ if dc_span <= 0
   quit 1
 end
 let duty_pct = 100*mean(dc_share*dc_step)*length(dc_step)/dc_span
-print duty_pct
-.endc
+echo "$figure = $&duty_pct"

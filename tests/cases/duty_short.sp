@@ -8,6 +8,7 @@ let square = v(clk)
 let duty_level = 0.9
 let duty_from = 100n
 let duty_cycles = 30
-.endc
+set figure = duty_pct
 .include $ROOT/benches/lib/duty.sp
+.endc
 .end

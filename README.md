@@ -1,0 +1,119 @@
+# devglass
+
+devglass is the sustaining amplifier of a 61 MHz wine-glass disk MEMS reference
+oscillator, hard IP on SKY130 for the radio chip of an autonomous sensor node. It
+shares the chip's 1.62 to 1.98 V logic supply and works from -40 to 85 C. Beside
+the amplifier it contains the squarer that makes the reference clock, a test mux
+that lets the production tester drive the amplifier before the disk is bonded,
+the filtered bias, and the count logic the tester reads out on a scan pin.
+
+The amplifier is a single-stage fully differential transresistance amplifier in
+shunt-shunt feedback. The disk's drive electrodes sit on outp and outn and its
+sense electrodes on inp and inn, so both inputs are virtual grounds and the
+transresistance is about 2 Rf. Every mirror's gate line is bypassed by MIM
+capacitance to the rail that the mirror references. Above the gm/C pole of each
+line the gates follow their own rail, so the currents ignore supply ripple.
+
+```
+              +-------------- disk (bench model) ---------------+
+              | Rx-Lx-Cx driven by v(outp,outn) - v(inp,inn)    |
+              | C3 8 fF outp-inp and outn-inn, 0.3 pF pad a port|
+              +------+-------------------------------+----------+
+                 inp, inn                        outp, outn
+test_pad --[test_mux]--+--[feedback: Rf || shunt]--+------> [squarer] --> clk --> [count logic] --> scan_out
+                       +--------[tia_core]---------+--[cmfb]                     clk_ref, start, win_short
+iref, en --> [bias_filter: stacked diodes, 40 pF to own rail] --> vbn, vbp, vbn_sq
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (no layout is drawn yet),
+run by `signoff run signoff/devglass.toml` over the five corners of the
+specification. The figure is the worst over the corners (and over the 20
+mismatch seeds where the row has them), and the corner column says where it was
+found.
+
+| Row | Limit | Figure | Worst at | Source |
+|---|---|---|---|---|
+| Loop gain at resonance, magnitude times cosine of phase | at least 1.3 | 1.65 | ff_cold | schematic |
+| Loop gain with the motional branch removed, at zero phase | at most -6 dB | -17.0 dB | ss_cold | schematic |
+| CMFB phase margin | at least 55° | 97.5° | ff_cold | schematic |
+| DM loop phase margin | at least 45° | 77.0° | ss_hot | schematic |
+| Supply rejection at 1 MHz, worst of 20 seeds at tt, ss_cold, ss_hot | at least 40 dB (stretch 52 dB) | 76.6 dB | ss_hot | schematic |
+| Input-referred noise current at 61 MHz (.noise estimate, tt) | at most 2.5 pA/√Hz | 0.68 pA/√Hz | tt | schematic |
+| Envelope drift over 300 cycles from 20 µA, typical | at least 0 % | +0.74 % | tt | schematic |
+| Envelope drift over 300 cycles from 20 µA, every corner | at least 0 % | +0.26 % | ff_cold | schematic |
+| Clock duty cycle at the operating amplitude | 45 to 55 % | 50.5 % | ss_hot | schematic |
+| Count in TEST mode, 16-cycle window, with its logic | at most 1 count | 0.52 | every corner | schematic |
+| Power at 1.8 V and 27 C, TEST off | at most 6 mW | 2.87 mW | ss_cold | schematic |
+| Bias and output CM settled to 1 % after the supply ramp | at most 100 µs | 82.3 µs | ss_cold | schematic |
+| Model transresistance against the transistors | at most 10 % | not built yet | | model |
+| Count on the model, 1024-cycle window | at most 1 count | not built yet | | model |
+| Leeson phase-noise floor (stretch) | at most -130 dBc/Hz | not built yet | | model |
+| Logic bench and reset test | 0 failures | not built yet | | |
+| Flow setup and hold slack, routing violations | at least 0 ns, 0 | not built yet | | |
+
+The configuration also holds rows of our own, all met at every corner: each
+psrr seed keeps at least 0.60 V between vdd and the output common mode, 0.18 V
+on the tail and 35 kΩ of transresistance; the duty run has settled to within
+0.01 %; TEST on with no tone moves the DM output by under 0.02 mV and the supply
+current by under 0.01 %; with en low the IP draws at most 0.59 µA and clk stays
+below 0.1 mV; the squarer keeps its duty within 49.0 to 50.9 % over 0.1 to
+0.8 V of input and adds 11 fF to each output; the test mux keeps inp and inn
+balanced within 0.001 fF with at most 2.4 kΩ of on-resistance.
+
+At the operating amplitude the motional current settles at 59 µA (ss_hot) to
+80 µA (ff_cold). The frequency printed by osc reads 60.995 MHz at every corner,
+82 ppm low: that is the trapezoidal rule's own frequency warping at 200 steps a
+cycle, not the circuit.
+
+Parts not built yet, and figures not met yet, are listed in `signoff/pending`,
+which CI prints with every run.
+
+## Getting started
+
+The project needs the tools of the machine image: ngspice 45, xschem with the
+SKY130 PDK under `$PDK_ROOT` (sky130A), Icarus Verilog 13, Yosys with read_slang,
+Python 3 with pytest, and `signoff`, the project's sign-off command. `signoff`
+prints one verdict as its last line, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+
+On a fresh machine, the first command runs the oscillator on transistors at the
+typical corner, and the second runs what CI runs:
+
+```
+make osc
+make check
+```
+
+`make check` netlists the xschem leaves into `build/`, compiles the count logic
+for Icarus and synthesises it in Yosys, runs the unit tests in `tests/` with
+pytest, and then `signoff run` on every configuration in `signoff/`. CI calls
+it from `.ci/run`, which installs what is missing first. A full run on 8 cores
+took WALL_TIME.
+
+## Make targets
+
+| Target | What it prints |
+|---|---|
+| `make osc [CORNER=ss_cold] [VDD=1.7] [TEMP=0]` | envelope drift over 300 cycles from a 20 µA preset, clock duty cycle at the operating amplitude, frequency |
+| `make loopgain` | loop gain (magnitude times cosine of phase), magnitude, phase and transresistance at 61 MHz, and the disk branch's own X/Rx |
+| `make psrr` | supply-to-differential-output attenuation at 1 MHz for 20 mismatch seeds, with each seed's output CM, tail voltage and transresistance |
+| `make testmode` | the 16-cycle count in TEST mode on transistors, read from scan_out |
+| `make netlist`, `make rtl` | the leaf netlists and the compiled count logic in `build/` |
+
+All targets take CORNER (tt, ss_cold, ss_hot, ff_cold, ff_hot), and osc,
+loopgain, psrr and testmode also take VDD and TEMP. The 1024-cycle count on the
+model is not built yet.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: tia_core, feedback, cmfb, bias_filter, squarer, test_mux |
+| `spice/` | upper levels devglass_amp and devglass |
+| `rtl/` | count logic and its d_cosim wrapper |
+| `benches/` | ngspice decks run by `signoff`; fixtures and shared measurements in `benches/lib/` |
+| `signoff/` | configuration, the locked limits copy and the pending list |
+| `tests/` | unit tests; decks we wrote are in `tests/cases/` |
+| `doc/` | design review table, design notes |
