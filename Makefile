@@ -11,7 +11,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist rtl check unit signoff clean loopgain psrr osc testmode
+.PHONY: all netlist rtl check unit signoff clean loopgain psrr osc testmode crossings sweeps
 
 all: netlist rtl
 
@@ -34,6 +34,17 @@ build/devglass_count.vvp: rtl/devglass_count_cosim.sv rtl/devglass_count.sv
 osc loopgain psrr testmode: netlist rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
+# Longer runs outside CI; their results are kept in doc/runs.rst
+CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_cold_passives_high,ff_hot_passives_high
+crossings: netlist rtl
+	signoff sim crossings/devglass.toml loopgain stability spurious startup squarer_duty test_mux_ac osc \
+	  --corner $(CROSSING_CORNERS) --out build/crossings
+
+sweeps: netlist rtl
+	signoff sim $(CONFIG) testmode --corner ss_cold,ff_hot --at tone_offset=0,0.9 --at tone_amplitude=0.1,0.8 \
+	  --out build/sweeps/testmode
+	signoff sim $(CONFIG) osc --corner ff_hot --at ipre=12u,20u,40u --out build/sweeps/osc
+
 # README test command: unit tests, then every sign-off configuration
 check: netlist rtl unit signoff
 
@@ -42,6 +53,7 @@ unit: netlist rtl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist rtl
+	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

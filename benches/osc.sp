@@ -22,7 +22,7 @@ Xpads outp outn inp inn vss pads
 Xdisk outp outn inp inn disk ipre={ipre} q={disk_q}
 Xload vdd vss clk clkload
 .param ipre=20u disk_q=130e3
-.save i(v.xdisk.vsense) v(clk) v(vdd)
+.save i(v.xdisk.vsense) v(clk) v(vdd) v(outp) v(outn)
 
 * drift over 300 cycles at no more than T0/200 a step
 .control
@@ -31,7 +31,15 @@ let motional = i(v.xdisk.vsense)
 meas tran freq_start when motional=0 rise=200
 meas tran freq_stop when motional=0 rise=290
 let freq_mhz = 90/(freq_stop - freq_start)/1e6
-print freq_mhz
+meas tran outp_low min v(outp)
+meas tran outn_low min v(outn)
+let out_cm = (v(outp) + v(outn))/2
+meas tran out_cm_v avg out_cm
+let out_min_v = outp_low
+if outn_low < outp_low
+  let out_min_v = outn_low
+end
+print freq_mhz out_min_v
 .endc
 .include $ROOT/benches/lib/drift.sp
 

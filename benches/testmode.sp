@@ -12,7 +12,8 @@ Ven en 0 {vdd}
 Vtest test 0 {vdd}
 Vlevel vlevel 0 0
 Xref vdd iref iref_src
-Xtester test_pad tester freq=50.3meg amplitude=0.4 offset=0
+Xtester test_pad tester freq=50.3meg amplitude={tone_amplitude} offset={tone_offset}
+.param tone_amplitude=0.4 tone_offset=0
 Xdut vdd vss iref en test test_pad vlevel inp inn outp outn clk devglass
 Xpads outp outn inp inn vss pads
 * the counter's own clock buffer; the logic carries its clock-tree estimate

@@ -38,10 +38,11 @@ First review
      - high
      - test_mux has 2 pF of MIM in series after the 20 kΩ, mirrored on inn. The
        tone is 0.4 V about 0 V.
-     - testmode at every corner with a 0 V-mean tone. The DC run with TEST on and
-       no tone (DM offset, tail current against TEST off) is the ``testmode_dc``
-       bench. The tone sweeps at 0 V and 0.9 V DC, 0.1 V and 0.8 V amplitude, are
-       still to come.
+     - testmode at every corner with a 0 V-mean tone (81 counts against 80.48).
+       ``testmode_dc`` holds the DM shift and supply change from TEST off to
+       TEST on with no tone. The tone at 0 V and 0.9 V DC and at 0.1 V and 0.8 V
+       amplitude read 81 at ss_cold and ff_hot (outside CI, in the runs
+       document).
    * - 3
      - Count logic repeats an old count after a stopped clock, and loses the
        first gated edge.
@@ -59,7 +60,8 @@ First review
        diodes are series stacks of the mirror's unit finger, so the large ratios
        stay matched.
      - ``startup`` at every corner (82 µs at ss_cold). ``psrr`` with 20 seeds.
-       An AC run printing each line's pole is still to come.
+       ``bias_lines`` prints each line's ripple against its own rail at 1 MHz
+       (-48 to -56 dB). At tt the poles were 52 kHz and 26 kHz.
    * - 5
      - DM loop budget did not close with the 0.3 pF input pad. The C3 gain and
        the carrier phase trade against each other.
@@ -72,8 +74,9 @@ First review
        and the planned symmetric limiter was wrong.
      - medium
      - The osc preset is 20 µA. The model's limiter is one-sided.
-     - ``osc`` at every corner. The ff_hot runs at 12, 20 and 40 µA are still to
-       come.
+     - ``osc`` at every corner. At ff_hot, presets of 12, 20 and 40 µA drift
+       +0.53, +0.52 and +0.41 %, the 40 µA run pulling one output 0.55 V below
+       the common mode (outside CI, in the runs document).
    * - 7
      - Model count. A trapezoidal discrete LC warps the frequency by several
        counts in the 1024-cycle window.

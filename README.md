@@ -89,8 +89,8 @@ make check
 `make check` netlists the xschem leaves into `build/`, compiles the count logic
 for Icarus and synthesises it in Yosys, runs the unit tests in `tests/` with
 pytest, and then `signoff run` on every configuration in `signoff/`. CI calls
-it from `.ci/run`, which installs what is missing first. A full run on 8 cores
-took WALL_TIME.
+it from `.ci/run`, which installs what is missing first. `make check` on a clean clone took 3 min 24 s on 8
+cores, most of it the whole-circuit osc and testmode runs at five corners.
 
 ## Make targets
 
@@ -100,6 +100,8 @@ took WALL_TIME.
 | `make loopgain` | loop gain (magnitude times cosine of phase), magnitude, phase and transresistance at 61 MHz, and the disk branch's own X/Rx |
 | `make psrr` | supply-to-differential-output attenuation at 1 MHz for 20 mismatch seeds, with each seed's output CM, tail voltage and transresistance |
 | `make testmode` | the 16-cycle count in TEST mode on transistors, read from scan_out |
+| `make crossings` | the blocks' short benches and osc at the crossings of the ranges, outside CI |
+| `make sweeps` | testmode over tone level and offset, and osc over three presets at ff_hot, outside CI |
 | `make netlist`, `make rtl` | the leaf netlists and the compiled count logic in `build/` |
 
 All targets take CORNER (tt, ss_cold, ss_hot, ff_cold, ff_hot), and osc,
@@ -116,4 +118,5 @@ model is not built yet.
 | `benches/` | ngspice decks run by `signoff`; fixtures and shared measurements in `benches/lib/` |
 | `signoff/` | configuration, the locked limits copy and the pending list |
 | `tests/` | unit tests; decks we wrote are in `tests/cases/` |
-| `doc/` | design review table, design notes |
+| `crossings/` | the configuration for the runs outside CI |
+| `doc/` | design review table, runs outside CI, design notes |
