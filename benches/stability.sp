@@ -44,13 +44,9 @@ alterparam dmv=0
 alterparam dmi=1
 reset
 ac dec 50 1e5 20e9
-let dm_loop = tian(ac1.dm_tv, i(vdmp)-i(vdmn))
-let dm_mag = mag(dm_loop)
-let dm_phase = 180/pi*cph(dm_loop)
-meas ac dm_unity_hz when dm_mag=1 fall=1
-meas ac dm_unity_phase find dm_phase when dm_mag=1 fall=1
-let dm_pm_deg = 180 + dm_unity_phase
-print dm_pm_deg
+let loop = tian(ac1.dm_tv, i(vdmp)-i(vdmn))
+set figure = dm_pm_deg
+.include $ROOT/benches/lib/margin.sp
 
 alterparam dmi=0
 alterparam cmv=1
@@ -62,13 +58,9 @@ alterparam cmv=0
 alterparam cmi=1
 reset
 ac dec 50 1e5 20e9
-let cm_loop = tian(ac3.cm_tv, i(vcm))
-let cm_mag = mag(cm_loop)
-let cm_phase = 180/pi*cph(cm_loop)
-meas ac cmfb_unity_hz when cm_mag=1 fall=1
-meas ac cmfb_unity_phase find cm_phase when cm_mag=1 fall=1
-meas ac cmfb_dc_gain find cm_mag at=1e5
-let cmfb_pm_deg = 180 + cmfb_unity_phase
-print cmfb_pm_deg
+let loop = tian(ac3.cm_tv, i(vcm))
+set figure = cmfb_pm_deg
+.include $ROOT/benches/lib/margin.sp
+meas ac cmfb_dc_gain find margin_mag at=1e5
 .endc
 .end

@@ -89,3 +89,54 @@ def test_tian_with_a_swapped_sign_misses(spice):
     copy.write_text(swapped)
     run = spice.run("tian_known.sp", [("$ROOT/benches/lib/tian.sp", str(copy))])
     assert abs(run.figure("magnitude_error")) > 0.01 or abs(run.figure("phase_error_deg")) > 1
+
+
+# Phase margin
+
+def two_pole_margin(gain):
+    """Margin of gain/((1 + jf/1 MHz)(1 + jf/100 MHz)) at its unity crossing."""
+    import math
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        size = gain / math.hypot(1, middle / 1e6) / math.hypot(1, middle / 100e6)
+        low, high = (middle, high) if size > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / 1e6) + math.atan(low / 100e6))
+
+
+def test_margin_of_a_two_pole_loop(spice):
+    # 100 over poles at 1 and 100 MHz crosses near 78.6 MHz with about 52 deg left
+    expected = two_pole_margin(100)
+    assert 45 < expected < 60
+    assert spice.run("margin_two_pole.sp").figure("pm_deg") == pytest.approx(expected, abs=0.2)
+
+
+def test_margin_follows_the_gain(spice):
+    # twice the gain moves the crossing up and takes about 13 deg of margin
+    run = spice.run("margin_two_pole.sp", [(".param gain=100", ".param gain=200")])
+    assert run.figure("pm_deg") == pytest.approx(two_pole_margin(200), abs=0.2)
+    assert two_pole_margin(100) - two_pole_margin(200) > 10
+
+
+def test_margin_of_an_inverted_loop_is_half_a_turn_away(spice):
+    run = spice.run("margin_two_pole.sp", [("let loop = v(pole2)", "let loop = -v(pole2)")])
+    assert abs(abs(run.figure("pm_deg") - two_pole_margin(100)) - 180) < 0.5
+
+
+def test_margin_fails_without_a_unity_crossing(spice):
+    run = spice.run("margin_two_pole.sp", [(".param gain=100", ".param gain=0.5")])
+    assert run.returncode != 0
+    assert "pm_deg" not in run.figures
+
+
+# Peak current
+
+def test_peak_current_of_known_sines(spice):
+    run = spice.run("peak_current.sp")
+    assert run.figure("inp_peak_ua_known") == pytest.approx(18.0, rel=2e-3)
+    assert run.figure("inn_peak_ua_known") == pytest.approx(3.0, rel=2e-3)
+
+
+def test_peak_current_fails_without_its_load(spice):
+    run = spice.run("peak_current.sp", [("Vloadn loadn 0 0", "Rloadn loadn 0 1")])
+    assert "inn_peak_ua_known" not in run.figures
