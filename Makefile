@@ -49,6 +49,7 @@ sweeps: netlist rtl
 check: netlist rtl unit signoff
 
 unit: netlist rtl
+	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -60,8 +60,8 @@ First review
        diodes are series stacks of the mirror's unit finger, so the large ratios
        stay matched.
      - ``startup`` at every corner (82 µs at ss_cold). ``psrr`` with 20 seeds.
-       ``bias_lines`` prints each line's ripple against its own rail at 1 MHz
-       (-48 to -56 dB). At tt the poles were 52 kHz and 26 kHz.
+       ``bias_lines`` holds each line's ripple against its own rail at 1 MHz at
+       -50 dB or less (-74 dB and -59.5 dB at tt).
    * - 5
      - DM loop budget did not close with the 0.3 pF input pad. The C3 gain and
        the carrier phase trade against each other.
@@ -133,3 +133,53 @@ Second review
      - osc keeps the 20 µA run for drift and measures duty in a second run that
        settles at the operating amplitude.
      - ``osc`` prints ``duty_pct`` from that run and the amplitude it settled at.
+
+Review of the changes
+---------------------
+
+The changes made while building the first circuit (stacked bias diodes, the
+CMFB on lvt devices with a vbp port, the AC-coupled squarer, the reciprocal disk
+and the duty run at the operating amplitude) were reviewed the same way, by a
+reviewer who had no part in them, with short simulations of the schematic
+netlists. No row failed. The cases it showed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The stacked diodes do not mirror exactly 8:1 and 10:1, because the
+       output fingers sit at a much higher Vds than most of the stack. At tt the
+       tail carries 1.41 mA and each fixed load 0.52 mA, against 1.2 mA and
+       0.4 mA planned, the share is about a quarter, and the squarer's tail is
+       in triode at ss_cold (0.08 V).
+     - low
+     - The schematic comments and documents now give the currents as
+       simulated. The ratio itself is left, since every row holds at every
+       corner and power is 2.9 mW. The squarer tail's headroom is on the
+       pending list.
+     - ``psrr`` per-seed rows on headroom, tail voltage and transresistance.
+       ``power``. Squarer duty rows at every corner.
+   * - 13
+     - Startup at ss_cold and ss_hot takes 81 to 86 µs of the 100 µs allowed.
+       The 10-unit vbp stack needs about 1.36 V of Vsg there, slewed at 1 µA
+       into 40 pF.
+     - medium
+     - None yet. A start-up boost that feeds each line at several times its
+       current until it nears its level is on the pending list.
+     - ``startup`` at every corner, and at the crossings.
+   * - 14
+     - The reference node ripples with vdd through its source's 1 MΩ and 1 pF
+       (about 7 µA per volt at 1 MHz), and the 1 µA feed mirrors carried that
+       straight into both filtered lines. At tt the lines' ripple at 1 MHz was
+       -55 dB (vbn) and -49 dB (vbp), set by the feeds and not by gm/C.
+     - low
+     - The feed mirrors' gate line is filtered like the others: 500 kΩ of
+       res_high_po from the reference diode and 3.6 pF of MIM to vss, a pole
+       near 90 kHz. At tt the ripple at 1 MHz is now -74 dB and -59.5 dB.
+     - ``bias_lines`` at every corner, ``psrr`` with 20 seeds.

@@ -34,7 +34,7 @@ benches feed was met.
      - 91.3
      - +0.92
      - 50.33
-     - 79.2
+     - 83.7
    * - ff, 85 C, 1.62 V, passives low
      - 1.67
      - -18.5
@@ -42,7 +42,7 @@ benches feed was met.
      - 124.1
      - +0.51
      - 50.30
-     - 60.9
+     - 62.9
    * - ss, -40 C, 1.62 V, passives low
      - 1.76
      - -16.4
@@ -50,15 +50,15 @@ benches feed was met.
      - 112.8
      - +0.57
      - 50.45
-     - 64.9
+     - 66.4
    * - ff, -40 C, 1.98 V, passives high
      - 1.98
      - -18.6
      - 87.7
      - 88.8
      - +0.64
-     - 50.34
-     - 75.0
+     - 50.35
+     - 80.0
    * - ff, 85 C, 1.62 V, passives high
      - 1.96
      - -19.0
@@ -66,9 +66,11 @@ benches feed was met.
      - 113.5
      - +0.72
      - 50.30
-     - 77.6
+     - 82.2
 
-The squarer's duty over its six input cases stayed within 49.3 to 51.0 %, and
+The squarer's duty over its six input cases stayed within 49.3 to 51.0 %, the
+duty at the operating amplitude over ten mismatch seeds at each crossing
+stayed within 50.08 to 50.88 %, and
 the test mux's worst on-resistance was 2.43 kΩ (ss with low passives, inp at
 0.9 V). The CMFB's DC loop gain falls to 2.0 fast and hot at low supply, where
 its margin is largest.
@@ -111,14 +113,15 @@ corner.
 Bias lines
 ----------
 
-``benches/bias_lines.sp`` runs in CI and prints, per volt on vdd, each filtered
-line's ripple against the rail that its mirror references at 1 MHz: -53 to
--56 dB for vbn and -48 to -50 dB for vbp over the five corners. At tt the
-lines' -3 dB corners were 52 kHz (vbn) and 26 kHz (vbp). The attenuation from
-10 kHz to 1 MHz is smaller than a single pole at those corners would give,
-because a parasitic floor near -48 dB sets the 1 MHz figure, and at ff_hot
-the vbp line carries less ripple at 10 kHz than at 1 MHz. Supply rejection
-at the outputs is still 76 dB or more over 20 seeds.
+``benches/bias_lines.sp`` prints, per volt on vdd, each filtered line's ripple
+against the rail that its mirror references at 1 MHz, and CI holds both at
+-50 dB or less. Before the feed mirrors had their own filtered gate line, the
+reference's ripple reached both lines through the feeds and set their ripple
+at 1 MHz (-55 dB for vbn and -49 dB for vbp at tt, with -3 dB corners at
+52 kHz and 26 kHz). With the feed line filtered, tt reads -74 dB and -59.5 dB,
+ss_cold -59.5 dB and -58.2 dB, and ff_hot -67.3 dB and -58.9 dB. Supply
+rejection at the outputs did not move (76.5 dB worst over 20 seeds at ss_hot),
+so it is set by mismatch at the outputs rather than by the lines.
 
 Mismatch of the bias ratio
 --------------------------
@@ -155,7 +158,7 @@ Duty over mismatch
 
 ``signoff sim crossings/devglass.toml osc --corner tt --samples 10`` runs the
 whole oscillator over ten mismatch seeds. At the operating amplitude the duty
-cycle stayed within 50.30 to 50.85 %, and the lowest output within 0.51 to
+cycle stayed within 50.18 to 50.62 %, and the lowest output within 0.52 to
 0.56 V. The squarer alone, at 0.1 V of differential input, spreads much wider
 (42.6 to 57.5 % over ten seeds, see the squarer notes), because its offset is
 then a tenth of the signal. The oscillator only passes through such small

@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 820 -380 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 -350 0 0 {name=l34 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l35 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 820 -350 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {one load unit, 10 uA into the reference} 860 -370 0 0 0.2 0.2 {}
+T {one load unit, about 13 uA into the reference} 860 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -50 0 0 {name=R3 L=17.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -80 0 1 {name=l37 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 800 -20 0 1 {name=l38 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 780 -50 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {18 kOhm, about 0.2 V above the replica} 830 -70 0 0 0.2 0.2 {}
+T {18 kOhm, about 0.23 V above the replica} 830 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 250 0 0 {name=M7 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l40 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l41 sig_type=std_logic lab=replica}

@@ -39,14 +39,14 @@ found.
 | Loop gain with the motional branch removed, at zero phase | at most -6 dB | -17.0 dB | ss_cold | schematic |
 | CMFB phase margin | at least 55° | 97.5° | ff_cold | schematic |
 | DM loop phase margin | at least 45° | 77.0° | ss_hot | schematic |
-| Supply rejection at 1 MHz, worst of 20 seeds at tt, ss_cold, ss_hot | at least 40 dB (stretch 52 dB) | 76.6 dB | ss_hot | schematic |
+| Supply rejection at 1 MHz, worst of 20 seeds at tt, ss_cold, ss_hot | at least 40 dB (stretch 52 dB) | 76.5 dB | ss_hot | schematic |
 | Input-referred noise current at 61 MHz (.noise estimate, tt) | at most 2.5 pA/√Hz | 0.68 pA/√Hz | tt | schematic |
 | Envelope drift over 300 cycles from 20 µA, typical | at least 0 % | +0.74 % | tt | schematic |
 | Envelope drift over 300 cycles from 20 µA, every corner | at least 0 % | +0.26 % | ff_cold | schematic |
 | Clock duty cycle at the operating amplitude | 45 to 55 % | 50.5 % | ss_hot | schematic |
 | Count in TEST mode, 16-cycle window, with its logic | at most 1 count | 0.52 | every corner | schematic |
 | Power at 1.8 V and 27 C, TEST off | at most 6 mW | 2.87 mW | ss_cold | schematic |
-| Bias and output CM settled to 1 % after the supply ramp | at most 100 µs | 82.3 µs | ss_cold | schematic |
+| Bias and output CM settled to 1 % after the supply ramp | at most 100 µs | 86.4 µs | ss_cold | schematic |
 | Model transresistance against the transistors | at most 10 % | not built yet | | model |
 | Count on the model, 1024-cycle window | at most 1 count | not built yet | | model |
 | Leeson phase-noise floor (stretch) | at most -130 dBc/Hz | not built yet | | model |
@@ -54,9 +54,10 @@ found.
 | Flow setup and hold slack, routing violations | at least 0 ns, 0 | not built yet | | |
 
 The configuration also holds rows of our own, all met at every corner: each
-psrr seed keeps at least 0.60 V between vdd and the output common mode, 0.18 V
+psrr seed keeps at least 0.58 V between vdd and the output common mode, 0.18 V
 on the tail and 35 kΩ of transresistance; the duty run has settled to within
-0.01 %; TEST on with no tone moves the DM output by under 0.02 mV and the supply
+0.01 %; each filtered gate line keeps its 1 MHz ripple against its own rail
+under -50 dB per volt of supply; TEST on with no tone moves the DM output by under 0.02 mV and the supply
 current by under 0.01 %; with en low the IP draws at most 0.59 µA and clk stays
 below 0.1 mV; the squarer keeps its duty within 49.0 to 50.9 % over 0.1 to
 0.8 V of input and adds 11 fF to each output; the test mux keeps inp and inn
