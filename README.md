@@ -90,7 +90,7 @@ make check
 `make check` netlists the xschem leaves into `build/`, compiles the count logic
 for Icarus and synthesises it in Yosys, runs the unit tests in `tests/` with
 pytest, and then `signoff run` on every configuration in `signoff/`. CI calls
-it from `.ci/run`, which installs what is missing first. `make check` on a clean clone took 3 min 24 s on 8
+it from `.ci/run`, which installs what is missing first. `make check` on a clean clone took 2 min 50 s on 8
 cores, most of it the whole-circuit osc and testmode runs at five corners.
 
 ## Make targets
