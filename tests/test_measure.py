@@ -7,6 +7,21 @@ from conftest import ROOT, replace_once
 LIB = ROOT / "benches" / "lib"
 
 
+# Bad input: a missing vector or a run too short must end the deck with no figure
+
+@pytest.mark.parametrize("case, figure", [
+    ("zero_phase_missing.sp", "gain_db"),
+    ("settle_short.sp", "settle_us"),
+    ("settle_missing.sp", "settle_us"),
+    ("duty_short.sp", "duty_pct"),
+    ("duty_missing.sp", "duty_pct"),
+])
+def test_measurement_fails_on_bad_input(spice, case, figure):
+    run = spice.run(case)
+    assert run.returncode != 0
+    assert figure not in run.figures
+
+
 # Zero-phase loop gain
 
 def test_zero_phase_takes_the_higher_of_two_crossings(spice):
@@ -27,12 +42,6 @@ def test_zero_phase_without_a_crossing_takes_the_closest_point(spice):
     assert run.figure("zero_crossings") == 0
 
 
-def test_zero_phase_fails_without_its_vector(spice):
-    run = spice.run("zero_phase_missing.sp")
-    assert run.returncode != 0
-    assert "gain_db" not in run.figures
-
-
 # Settling time
 
 @pytest.mark.parametrize("case", ["settle_ab.sp", "settle_ba.sp"])
@@ -41,35 +50,11 @@ def test_settle_is_set_by_the_slower_signal(spice, case):
     assert spice.run(case).figure("settle_us") == pytest.approx(46.05, abs=0.1)
 
 
-def test_settle_fails_when_the_run_ends_while_settling(spice):
-    run = spice.run("settle_short.sp")
-    assert run.returncode != 0
-    assert "settle_us" not in run.figures
-
-
-def test_settle_fails_without_both_vectors(spice):
-    run = spice.run("settle_missing.sp")
-    assert run.returncode != 0
-    assert "settle_us" not in run.figures
-
-
 # Duty cycle
 
 @pytest.mark.parametrize("case, duty", [("duty_40.sp", 40.0), ("duty_60.sp", 60.0), ("duty_inverted.sp", 60.0)])
 def test_duty_of_known_pulses(spice, case, duty):
     assert spice.run(case).figure("duty_pct") == pytest.approx(duty, abs=0.05)
-
-
-def test_duty_fails_when_the_window_outruns_the_run(spice):
-    run = spice.run("duty_short.sp")
-    assert run.returncode != 0
-    assert "duty_pct" not in run.figures
-
-
-def test_duty_fails_without_its_vector(spice):
-    run = spice.run("duty_missing.sp")
-    assert run.returncode != 0
-    assert "duty_pct" not in run.figures
 
 
 # Two injections
