@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/devglass.toml
 CORNER ?= tt
 VDD ?=
@@ -11,9 +12,9 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist rtl check unit signoff clean loopgain psrr osc testmode crossings sweeps
+.PHONY: all netlist rtl layout check unit signoff clean loopgain psrr osc testmode crossings sweeps
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -22,6 +23,20 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build $<
 	@test -s $@
+
+# Drawn leaves. Magic exits 0 after a Tcl error, so the log is read and the
+# GDS must be new.
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout build/home
+	@rm -f $@
+	cd build/layout && HOME=$(CURDIR)/build/home magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	  < /dev/null > $*.log 2>&1
+	@if grep -q '^Error' build/layout/$*.log || ! test -s $@; then tail -20 build/layout/$*.log; rm -f $@; exit 1; fi
 
 rtl: build/devglass_count.vvp
 

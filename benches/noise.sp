@@ -24,18 +24,10 @@ Isignal inp inn dc 0 ac 1
 noise v(outp,outn) Isignal lin 1 61e6 61e6 1
 setplot noise1
 
-* feedback resistors' share of the output noise power
-let rf_power = 0
-let rf_power = "onoise_r.xdut.xamp.xfeedback.xr1.x0.rbody"^2 + "onoise_r.xdut.xamp.xfeedback.xr1.x0.rhead"^2 +
-+ "onoise_r.xdut.xamp.xfeedback.xr2.x0.rbody"^2 + "onoise_r.xdut.xamp.xfeedback.xr2.x0.rhead"^2 +
-+ "onoise_r.xdut.xamp.xfeedback.xr3.x0.rbody"^2 + "onoise_r.xdut.xamp.xfeedback.xr3.x0.rhead"^2 +
-+ "onoise_r.xdut.xamp.xfeedback.xr4.x0.rbody"^2 + "onoise_r.xdut.xamp.xfeedback.xr4.x0.rhead"^2
-if rf_power <= 0
-  echo "Error: no noise from the feedback resistors"
-  quit 1
-end
-let rf_share_pct = 100*rf_power/onoise_spectrum^2
+* the feedback resistors' share is summed by benches/noise_share.py
+set filetype=ascii
+write noise.raw
 let in_pa = 1e12*inoise_spectrum
-print in_pa rf_share_pct
+print in_pa
 .endc
 .end

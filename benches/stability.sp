@@ -1,4 +1,5 @@
 stability: DM and CMFB loops by two injections, motional branch removed
+.include $ROOT/spice/devglass_amp.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 .include $ROOT/benches/lib/clkload.sp
@@ -17,6 +18,8 @@ Xcore vdd vss gatep gaten outp outn vbn vbp vcmfb_gate tia_core
 Xfeedback inp inn outp outn vlevel vss feedback
 Xcmfb vdd vss outp outn vcmfb vbn vbp cmfb
 Xbias vdd vss iref en vbn vbp vbn_sq bias_filter
+Xwiring vss inp inn outp outn vbn vbp vcmfb devglass_amp_wiring
+Cvbn_sq vbn_sq vss 10f
 Xsquarer vdd vss outp outn vbn_sq en clk squarer
 Xmux vdd vss test test_pad inp inn test_mux
 Xtester test_pad tester amplitude=0

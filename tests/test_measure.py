@@ -15,6 +15,8 @@ LIB = ROOT / "benches" / "lib"
     ("settle_missing.sp", "settle_us"),
     ("duty_short.sp", "duty_pct"),
     ("duty_missing.sp", "duty_pct"),
+    ("spread_short.sp", "spread_ps"),
+    ("spread_missing.sp", "spread_ps"),
 ])
 def test_measurement_fails_on_bad_input(spice, case, figure):
     run = spice.run(case)
@@ -55,6 +57,14 @@ def test_settle_is_set_by_the_slower_signal(spice, case):
 @pytest.mark.parametrize("case, duty", [("duty_40.sp", 40.0), ("duty_60.sp", 60.0), ("duty_inverted.sp", 60.0)])
 def test_duty_of_known_pulses(spice, case, duty):
     assert spice.run(case).figure("duty_pct") == pytest.approx(duty, abs=0.05)
+
+
+# Period spread
+
+@pytest.mark.parametrize("case", ["spread_alternating.sp", "spread_alternating_reversed.sp"])
+def test_period_spread_of_known_edges(spice, case):
+    # every other rising edge is 10 ps off its grid, the falling edges are not
+    assert spice.run(case).figure("spread_ps") == pytest.approx(20.0, abs=0.05)
 
 
 # Two injections

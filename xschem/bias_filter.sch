@@ -210,16 +210,75 @@ C {devices/lab_pin.sym} 2630 0 0 0 {name=l139 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2670 30 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2670 0 0 1 {name=l141 sig_type=std_logic lab=vss}
 T {off: vbn_sq to vss} 2710 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 0 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2900 -30 0 1 {name=l142 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2900 30 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2960 0 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2960 -30 0 1 {name=l144 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2960 30 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3020 0 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 3020 -30 0 1 {name=l146 sig_type=std_logic lab=vbn_sq}
-C {devices/lab_pin.sym} 3020 30 0 1 {name=l147 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3080 0 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 3080 -30 0 1 {name=l148 sig_type=std_logic lab=feed}
-C {devices/lab_pin.sym} 3080 30 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {wire estimates, removed once the cell is drawn} 2900 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -300 0 0 {name=M40 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -330 0 1 {name=l142 sig_type=std_logic lab=vbn_sense}
+C {devices/lab_pin.sym} 2980 -300 0 0 {name=l143 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3020 -270 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 -300 0 1 {name=l145 sig_type=std_logic lab=vss}
+T {boost sense: one vbn stack unit against 1 uA, trips about 80 mV short of the line} 3060 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -550 0 0 {name=M41 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -580 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2980 -550 0 0 {name=l147 sig_type=std_logic lab=pfeed}
+C {devices/lab_pin.sym} 3020 -520 0 1 {name=l148 sig_type=std_logic lab=vbn_sense}
+C {devices/lab_pin.sym} 3020 -550 0 1 {name=l149 sig_type=std_logic lab=vdd}
+T {1 uA pull-up} 3060 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3250 -300 0 0 {name=M42 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3270 -330 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3230 -300 0 0 {name=l151 sig_type=std_logic lab=vbn_sense}
+C {devices/lab_pin.sym} 3270 -270 0 1 {name=l152 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 3270 -300 0 1 {name=l153 sig_type=std_logic lab=vss}
+T {boost: follower charges vbn until the sense trips, then is off} 3310 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3250 -50 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3270 -80 0 1 {name=l154 sig_type=std_logic lab=vbn_sense}
+C {devices/lab_pin.sym} 3230 -50 0 0 {name=l155 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3270 -20 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3270 -50 0 1 {name=l157 sig_type=std_logic lab=vss}
+T {off: boost gate to vss} 3310 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -550 0 0 {name=M44 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -580 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3480 -550 0 0 {name=l159 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3520 -520 0 1 {name=l160 sig_type=std_logic lab=vbp_sense}
+C {devices/lab_pin.sym} 3520 -550 0 1 {name=l161 sig_type=std_logic lab=vdd}
+T {boost sense: one vbp stack unit against 1 uA} 3560 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3750 -300 0 0 {name=M47 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3770 -330 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3730 -300 0 0 {name=l171 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 3770 -270 0 1 {name=l172 sig_type=std_logic lab=vbp_sense}
+C {devices/lab_pin.sym} 3770 -300 0 1 {name=l173 sig_type=std_logic lab=vdd}
+T {off: boost gate to vdd} 3810 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -300 0 0 {name=M45 L=8 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -330 0 1 {name=l174 sig_type=std_logic lab=vbp_sense}
+C {devices/lab_pin.sym} 3480 -300 0 0 {name=l175 sig_type=std_logic lab=feed}
+C {devices/lab_pin.sym} 3520 -270 0 1 {name=l176 sig_type=std_logic lab=sw3}
+C {devices/lab_pin.sym} 3520 -300 0 1 {name=l177 sig_type=std_logic lab=vss}
+T {4 uA pull-down; the stack carries about 0.4 uA when one unit passes it} 3560 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -50 0 0 {name=M51 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -80 0 1 {name=l178 sig_type=std_logic lab=sw3}
+C {devices/lab_pin.sym} 3480 -50 0 0 {name=l179 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 3520 -20 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3520 -50 0 1 {name=l181 sig_type=std_logic lab=vss}
+T {enable switch} 3560 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -300 0 0 {name=M48 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -330 0 1 {name=l182 sig_type=std_logic lab=vbp_boost}
+C {devices/lab_pin.sym} 3980 -300 0 0 {name=l183 sig_type=std_logic lab=vbp_sense}
+C {devices/lab_pin.sym} 4020 -270 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4020 -300 0 1 {name=l185 sig_type=std_logic lab=vss}
+T {inverts the sense, so the boost is on while vbp_sense is low} 4060 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -550 0 0 {name=M49 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -580 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3980 -550 0 0 {name=l187 sig_type=std_logic lab=pfeed}
+C {devices/lab_pin.sym} 4020 -520 0 1 {name=l188 sig_type=std_logic lab=vbp_boost}
+C {devices/lab_pin.sym} 4020 -550 0 1 {name=l189 sig_type=std_logic lab=vdd}
+T {1 uA pull-up} 4060 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4250 -300 0 0 {name=M46 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4270 -330 0 1 {name=l190 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 4230 -300 0 0 {name=l191 sig_type=std_logic lab=vbp_boost}
+C {devices/lab_pin.sym} 4270 -270 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4270 -300 0 1 {name=l193 sig_type=std_logic lab=vss}
+T {boost: pulls vbp down until the sense trips. An nfet, because a pfet follower stops near Vtp above vss and the line ends lower} 4310 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4250 -50 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4270 -80 0 1 {name=l194 sig_type=std_logic lab=vbp_boost}
+C {devices/lab_pin.sym} 4230 -50 0 0 {name=l195 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4270 -20 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4270 -50 0 1 {name=l197 sig_type=std_logic lab=vss}
+T {off: boost to vss} 4310 -70 0 0 0.2 0.2 {}

@@ -81,10 +81,3 @@ C {devices/lab_pin.sym} 780 250 0 0 {name=l41 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 820 280 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 250 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {replica of the pair at about its current density} 860 230 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 0 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l44 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1160 0 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1160 -30 0 1 {name=l46 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 1160 30 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {wire estimates, removed once the cell is drawn} 1100 -80 0 0 0.2 0.2 {}

@@ -56,25 +56,3 @@ C {devices/lab_pin.sym} 380 -550 0 0 {name=l26 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 420 -520 0 1 {name=l27 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 420 -550 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {matches M6} 460 -570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 0 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l29 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 860 0 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 860 -30 0 1 {name=l31 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 860 30 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 920 0 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l33 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 980 0 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 980 -30 0 1 {name=l35 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 980 30 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1040 0 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l37 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1040 30 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1100 0 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l39 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1100 30 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1160 0 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1160 -30 0 1 {name=l41 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 1160 30 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {wire estimates, removed once the cell is drawn} 800 -80 0 0 0.2 0.2 {}
