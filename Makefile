@@ -3,6 +3,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CONFIG := signoff/devglass.toml
 CORNER ?= tt
 VDD ?=
@@ -12,7 +13,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist rtl layout check unit signoff clean loopgain psrr osc testmode crossings sweeps
+.PHONY: all netlist rtl layout check unit signoff clean loopgain psrr osc testmode bounce crossings sweeps plots
 
 all: netlist rtl layout
 
@@ -46,29 +47,34 @@ build/devglass_count.vvp: rtl/devglass_count_cosim.sv rtl/devglass_count.sv
 	yosys -q -p "read_slang rtl/devglass_count.sv; synth -top devglass_count; check -assert" > build/devglass_count.yosys.log
 
 # Benches by name, one corner at a time
-osc loopgain psrr testmode: netlist rtl
+osc loopgain psrr testmode bounce: netlist rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
 # Longer runs outside CI; their results are kept in doc/runs.rst
 CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_cold_passives_high,ff_hot_passives_high
-crossings: netlist rtl
+crossings: netlist rtl layout
 	signoff sim crossings/devglass.toml loopgain stability spurious startup squarer_duty test_mux_ac osc \
 	  --corner $(CROSSING_CORNERS) --out build/crossings
 
-sweeps: netlist rtl
+sweeps: netlist rtl layout
 	signoff sim $(CONFIG) testmode --corner ss_cold,ff_hot --at tone_offset=0,0.9 --at tone_amplitude=0.1,0.8 \
 	  --out build/sweeps/testmode
 	signoff sim $(CONFIG) osc --corner ff_hot --at ipre=12u,20u,40u --out build/sweeps/osc
+	signoff sim $(CONFIG) osc --corner ff_cold --at ipre=10u,15u,17.5u,20u,25u,30u,40u --out build/sweeps/osc_ff_cold
+
+# Picture of the drawn core, committed with this rule as its generator
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py
 
 # README test command: unit tests, then every sign-off configuration
-check: netlist rtl unit signoff
+check: netlist rtl layout unit signoff
 
 unit: netlist rtl
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -46,10 +46,10 @@ Xload vdd vss clk clkload
 
 .control
 let spread_from = 20/61e6
-let spread_cycles = 120
+let spread_cycles = 60
 
 * bounce
-tran 20p 2.35u 0 20p
+tran 20p 1.35u 0 20p
 let square = v(clk)
 let spread_level = 0.5*v(supply)[0]
 meas tran bounce_min min v(vdd) from=$&spread_from
@@ -62,7 +62,7 @@ set figure = period_spread_ps
 * logic idle: the numerical floor of the same measurement
 alterparam logic_level=0
 reset
-tran 20p 2.35u 0 20p
+tran 20p 1.35u 0 20p
 let square = v(clk)
 let spread_level = 0.5*v(supply)[0]
 set figure = floor_spread_ps

@@ -183,3 +183,101 @@ netlists. No row failed. The cases it showed:
        res_high_po from the reference diode and 3.6 pF of MIM to vss, a pole
        near 90 kHz. At tt the ripple at 1 MHz is now -74 dB and -59.5 dB.
      - ``bias_lines`` at every corner, ``psrr`` with 20 seeds.
+
+Third review
+------------
+
+After the first circuit landed, its netlists, benches and waveforms were read
+as at a design review, with a few short runs, and a reviewer who had no part in
+the work read the plan for the drawn core and the model against the built
+schematics. The cases below carry on the numbering. Those that belong to the
+model are listed with the test that will cover them, and stay on
+``signoff/pending`` until the model exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - At ff_cold the drift from the 20 µA preset implies a loop gain of 1.36,
+       against 1.65 in AC. The 20 µA preset is past the linear edge there,
+       although the plan put it below the edge at every corner.
+     - medium
+     - The budget now names ff_cold as the corner with the lowest linear
+       edge. The preset sweep puts the edge between 15 and 17.5 µA there
+       (implied gain 1.68 up to 15 µA, 1.43 at 17.5 µA). osc_every_corner
+       still reads a positive drift at 20 µA, so the loop sustains that
+       current, but the figure is a large-signal gain at ff_cold.
+     - The preset sweep in the runs document. The model must reproduce the
+       edge, and its operating-current row will hold it (not built yet).
+   * - 16
+     - At the operating amplitude both outputs swing nearly rail to rail and
+       the stage clips on both sides, so a one-sided soft limiter in the model
+       would put its operating current far from the transistors' 59 to 80 µA.
+     - medium
+     - The model's limit is a describing function measured at each corner.
+     - The model bench's operating-current row, within 15 % of the
+       transistors (not built yet).
+   * - 17
+     - The clock's edges follow the supply. With 26 to 40 mV of bounce from
+       the logic on the shared rail, the clk period spread 14 ps at tt and
+       18 ps at ss_cold, against 1 ps without the bounce. The squarer set
+       most of it, through pfet thresholds and mirrors referenced to vdd.
+     - high
+     - The squarer was rebuilt: a pfet pair on an nfet mirror, pseudo-NMOS
+       stages whose pull-ups are line currents and whose thresholds are nfet
+       thresholds to vss, and a local supply through 200 Ω with 5.4 pF to vss.
+       The spread is now 7 ps at tt and ss_cold and 8.3 ps at ff_hot, most of
+       it the amplifier's own.
+     - ``bounce``: the whole oscillator at its operating current with a
+       clock tree on the shared rail, held at 10 ps or less, with the same
+       run's floor held at 2 ps or less.
+   * - 18
+     - The noise bench read the feedback resistors by instance name, which
+       extraction renumbers, and psrr and testmode_dc probe the tail of
+       tia_core by name.
+     - high
+     - The feedback resistors' share is summed by pattern in
+       ``benches/noise_share.py``. The tail is labelled in the drawing.
+     - ``tests/test_noise_share.py`` (known vectors, missing and cut files).
+       noise, psrr and testmode_dc on the extracted core.
+   * - 19
+     - A fault planted in a drawn leaf's schematic only breaks LVS, since the
+       benches simulate the layout's extraction.
+     - high
+     - The circuit fault patches the bias_filter schematic and its layout
+       script together, and its build remakes both.
+     - The ``vbp_filter_to_vss`` fault, caught by bias_vbp_ripple.
+   * - 20
+     - The model has no tester input and no unbonded case, so the
+       1024-cycle window in TEST mode has nothing to count.
+     - medium
+     - The model takes a real-valued test_pad and a ``bonded`` parameter.
+     - The logic bench's TEST cases and testmode on the model (not built yet).
+   * - 21
+     - A model that starts at the operating amplitude gives a valid clock as
+       soon as en rises, while the transistors need the bias settling and
+       then milliseconds of growth.
+     - medium
+     - The model waits the bias settling and grows from a small seed by its
+       describing function. Starting at the operating amplitude is a bench
+       option.
+     - A model test comparing the time to 90 % amplitude with
+       ln(A_op/A_seed) τ (not built yet).
+   * - 22
+     - The drawn leaves lose their wire estimates, which sat on the nets
+       between blocks, so the extracted rows would carry less wiring than
+       the schematic did, and the output-to-input coupling could not be
+       shown.
+     - medium
+     - The estimates of the routes between blocks moved into the upper
+       level (``devglass_amp_wiring``), with 1 fF from outp to inp and from
+       outn to inn. The drawn blocks add 0.18 fF (tia_core) and 0.01 fF
+       (feedback) to those pairs.
+     - spurious and loopgain at every corner on the extracted core, with
+       the allowance in place.

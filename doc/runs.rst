@@ -2,8 +2,8 @@ Runs outside CI
 ===============
 
 These runs are too long or too many for CI, or use corners that the
-specification's table does not hold. Each one was run once on the schematic
-netlists with the command given, and its figures are recorded here. A rerun
+specification's table does not hold. Each one was run once with the command
+given, and its figures are recorded here, with the netlists it ran on. A rerun
 after a change to a block should replace the block's lines.
 
 Crossings
@@ -163,3 +163,130 @@ cycle stayed within 50.18 to 50.62 %, and the lowest output within 0.52 to
 (42.6 to 57.5 % over ten seeds, see the squarer notes), because its offset is
 then a tenth of the signal. The oscillator only passes through such small
 amplitudes while it starts.
+
+Supply bounce
+-------------
+
+``benches/bounce.sp`` runs the whole oscillator with the disk preset at 70 µA,
+near the operating current, while a clock tree of four clkbuf_16, each driving
+1 pF at 24 MHz, draws from the same vdd node. That node sits behind 1 Ω and
+2 nH with 200 pF of decoupling, which gives 26 mV of bounce at ss_cold and 39
+to 46 mV at tt and the fast corners. The bench prints the peak-to-peak spread
+of the clk periods with the logic switching and with it idle. CI runs it at the
+five corners, with 60 periods after 20 of settling. The figures below took 120
+periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - First squarer, schematic core
+     - 14 ps
+     - 18.1 ps
+     -
+     -
+     - see below
+   * - Rebuilt squarer, schematic core
+     - 7 ps
+     - 7 ps
+     -
+     -
+     - 8.3 ps
+   * - Rebuilt squarer, extracted core
+     - 9 ps
+     - 7 ps
+     - 5 ps
+     - 13.4 ps
+     - 8.7 ps
+
+The floor with the logic idle was 1 to 1.2 ps in every run. With the first
+squarer at ss_cold, moving only the squarer and its load onto an ideal supply
+gave 7 ps, and moving only the amplifier gave 18 ps, so the squarer set the
+spread. The DM zero crossings of the outputs themselves spread by 6.9 ps in
+that run, which is the amplifier's share. A DC change of vdd moves the loop
+phase by only 0.0008° per mV at ff_cold (loopgain at 1.96, 1.98 and 2.0 V), an
+edge shift under 1 ps for the bounce, so the amplifier's share is not its small
+signal phase. At the operating amplitude the outputs clip near both rails. With the
+preset lowered from 70 to 30 µA at ff_cold, where the outputs stay clear of
+the rails, the spread fell from 13.4 to 8.9 ps although the slope at each zero
+crossing fell by 2.3 times, so the clipping carries most of the supply into the
+edges. The amplitude control that is still to come, on vlevel, should take it
+out.
+
+Linear edge at ff_cold
+----------------------
+
+``signoff sim signoff/devglass.toml osc --corner ff_cold --at ipre=...`` on the
+schematic of the first circuit (before the squarer was rebuilt and Rf
+lengthened). The implied loop gain is 1 + drift × 2Lx/(Rx t), with
+2Lx/(Rx t) = 137.9 for 300 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preset (µA)
+     - Drift (%)
+     - Implied loop gain
+     - Lowest output (V)
+   * - 5
+     - +0.497
+     - 1.69
+     - 0.84
+   * - 10
+     - +0.496
+     - 1.68
+     - 0.76
+   * - 15
+     - +0.495
+     - 1.68
+     - 0.69
+   * - 17.5
+     - +0.310
+     - 1.43
+     -
+   * - 20
+     - +0.262
+     - 1.36
+     - 0.61
+   * - 25
+     - +0.391
+     - 1.54
+     - 0.54
+   * - 30
+     - +0.268
+     - 1.37
+     - 0.46
+   * - 40
+     - +0.235
+     - 1.32
+     -
+   * - 60
+     - +0.030
+     - 1.04
+     -
+
+Up to 15 µA the drift gives the AC loop gain (1.65) within 2 %, so the linear
+edge at ff_cold lies between 15 and 17.5 µA, below the 20 µA preset of osc. The
+implied gain above the edge is not monotonic (25 µA reads higher than 20 and
+30 µA), so above the edge the 300-cycle drift is no clean measure of a large
+signal gain, and the model's describing function will have to be taken from
+its own sine runs. The oscillator settles at 80.6 µA here, where the large
+signal gain is one.
+
+Supply rejection seeds at the fast corners and crossings
+--------------------------------------------------------
+
+``signoff sim crossings/devglass.toml psrr --corner
+ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_cold_passives_high,ff_hot_passives_high,ff_cold,ff_hot``
+with 20 seeds each, on the extracted core before Rf was lengthened. Every seed
+held the rejection (79.3 dB worst, ss_cold_passives_low), the load headroom
+(0.64 V) and the tail (0.17 V), but the transresistance was 29.4 to 29.9 kΩ
+at ff_cold and down to 29.9 kΩ at ss_cold_passives_low, under our 30 kΩ row.
+The spread over the seeds was only 0.5 kΩ, so the corner itself was short, and
+each Rf segment was lengthened from 20.1 to 21.2 µm. The run after that change
+is below.

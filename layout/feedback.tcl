@@ -52,7 +52,7 @@ proc tag {name layer x y} {
 
 # Rf array: dummy, R1, R3, R2, R4, dummy. Outputs leave at the top, inputs at
 # the bottom, and the mid nodes rn and rp cross over on metal2.
-place [device sky130_fd_pr__res_high_po_0p69 l 20.1 nx 6 guard 1] rf 0 0
+place [device sky130_fd_pr__res_high_po_0p69 l 21.2 nx 6 guard 1] rf 0 0
 proc column {k} { return [expr {-2.925 + 1.17 * $k}] }
 
 # Level shunts at the ends, lead MIMs side by side under the array. lead_p is

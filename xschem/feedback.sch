@@ -11,21 +11,21 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p_outp lab=outp}
 C {devices/iopin.sym} -400 -340 0 0 {name=p_outn lab=outn}
 C {devices/ipin.sym} -400 -320 0 0 {name=p_vlevel lab=vlevel}
 C {devices/iopin.sym} -400 -300 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 -100 0 0 {name=R1 L=20.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 -100 0 0 {name=R1 L=21.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l1 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 0 -70 0 1 {name=l2 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {Rf, two 10 kOhm segments a side} 30 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 100 0 0 {name=R2 L=20.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {Rf, two 10.6 kOhm segments a side: 21 kOhm keeps Rt above 30 kOhm at ff_cold, where Rf is lowest} 30 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 100 0 0 {name=R2 L=21.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l4 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l5 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 -100 0 0 {name=R3 L=20.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 -100 0 0 {name=R3 L=21.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -130 0 1 {name=l7 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 300 -70 0 1 {name=l8 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {matches R1} 330 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 300 100 0 0 {name=R4 L=20.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 100 0 0 {name=R4 L=21.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l10 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l11 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l12 sig_type=std_logic lab=vss}

@@ -17,3 +17,7 @@ Headroom is still tight at ss_cold. The tail node sits at 0.08 V there (0.13 V a
 No DC current flows in the bias resistors, and when en is low the bias block pulls vbn_sq to vss, which also turns the pair off.
 
 The MIM top plate faces the amplifier so that its bottom-plate parasitic loads the gate side only. The capacitance seen at inp is about 10 fF at every corner.
+
+## Later
+
+The squarer was rebuilt to make its edges insensitive to the supply (see the note on the squarer and supply bounce). The tail is now a pfet from the local supply, with 0.28 V across it against a Vdsat of 0.20 V at ss_cold, so the headroom problem above is gone.

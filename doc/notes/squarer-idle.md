@@ -11,3 +11,7 @@ The push-pull output stage has no preferred state at balance. With no input, its
 ## Fix
 
 M16 and M17 add a quarter of the M3 current to the pull-up while clk is high, and M18 and M19 add a matching share of the M7 current to the pull-down while clk is low. This latches compare towards the rail that clk already holds, with a few millivolts of input-referred hysteresis. The hysteresis delays both edges by the same time for a sine input, so the duty cycle moves little. Over the five corners the duty cycle now spans 49.0 to 50.9 %, against 49.2 to 51.3 % before. The squarer_idle testbench now shows clk at a rail, within 0.1 mV, at every corner. Both extra paths carry no current when en is low, because vbn_sq is then at vss.
+
+## Later
+
+The squarer was rebuilt to make its edges insensitive to the supply (see the note on the squarer and supply bounce). Its hysteresis works the same way: a quarter of a line unit (M9, M10) pulls compare up while clk is high and a quarter of a vbn_sq unit (M11, M12) pulls it down while clk is low. clk still rests at a rail with no input at every corner.

@@ -11,3 +11,7 @@ The input pair is kept small (nfet_01v8_lvt W=4 L=0.15 in two fingers) so that i
 ## Status
 
 Not fixed. A larger pair costs input capacitance through the 100 fF coupling capacitor, so it buys little within the 15 fF limit. Longer mirror devices would remove the smaller share but slow the pull-down path, which goes through two mirrors. The real cure is a slow duty-cycle loop that averages clk and trims the comparator threshold. That needs the amplitude range confirmed by the whole-circuit osc runs first, since at the preset 20 µA of motional current the outputs are near 0.8 V peak differential.
+
+## Later
+
+The squarer was rebuilt to make its edges insensitive to the supply (see the note on the squarer and supply bounce). The input pair is now a pfet_01v8_lvt pair of W=4 L=0.35, 2.3 times the gate area of the old nfet pair, so its offset should be about two thirds of what is quoted above. The duty over mismatch seeds has been rerun at the crossings (see the runs document).
