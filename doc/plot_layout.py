@@ -1,4 +1,4 @@
-"""Draws the core's four extracted leaves side by side into doc/core_layout.png.
+"""Draws the core's four drawn leaves side by side into doc/core_layout.png.
 
 Run with the klayout module ($PYTHON_EXE doc/plot_layout.py) after make layout.
 """

@@ -3,8 +3,11 @@ Runs outside CI
 
 These runs are too long or too many for CI, or use corners that the
 specification's table does not hold. Each one was run once with the command
-given, and its figures are recorded here, with the netlists it ran on. A rerun
-after a change to a block should replace the block's lines.
+given, and its figures are recorded here, with the netlists it ran on. The
+sections on the test tone, the ff_hot presets, the bias lines and mismatch ran
+on the schematic of the first circuit, before the core was drawn and the
+squarer rebuilt, and have not been rerun since. A rerun after a change to a
+block should replace the block's lines.
 
 Crossings
 ---------
@@ -13,8 +16,9 @@ Crossings
 at the crossings of the specification's ranges: slow and cold at high supply,
 fast and hot at low supply, and transistors against passives (slow transistors
 with low-resistance, low-capacitance passives, fast with high). The corners are
-in ``crossings/devglass.toml``. Every row of the configuration that these
-benches feed was met.
+in ``crossings/devglass.toml``. The last run was on the extracted core with the
+rebuilt squarer and the start-up boosts, and every row that these benches feed
+was met.
 
 .. list-table::
    :header-rows: 1
@@ -28,52 +32,52 @@ benches feed was met.
      - Duty (%)
      - Startup (µs)
    * - ss, -40 C, 1.98 V, passives high
-     - 2.21
-     - -16.8
-     - 78.9
-     - 91.3
-     - +0.92
-     - 50.33
-     - 83.7
+     - 2.29
+     - -17.0
+     - 75.8
+     - 86.4
+     - +0.99
+     - 51.46
+     - 35.2
    * - ff, 85 C, 1.62 V, passives low
-     - 1.67
-     - -18.5
-     - 79.0
-     - 124.1
-     - +0.51
-     - 50.30
-     - 62.9
+     - 1.73
+     - -18.8
+     - 76.8
+     - 127.0
+     - +0.55
+     - 50.18
+     - 32.9
    * - ss, -40 C, 1.62 V, passives low
-     - 1.76
-     - -16.4
-     - 69.5
-     - 112.8
-     - +0.57
-     - 50.45
-     - 66.4
-   * - ff, -40 C, 1.98 V, passives high
-     - 1.98
-     - -18.6
-     - 87.7
-     - 88.8
+     - 1.84
+     - -16.6
+     - 66.6
+     - 107.1
      - +0.64
-     - 50.35
-     - 80.0
+     - 52.74
+     - 27.8
+   * - ff, -40 C, 1.98 V, passives high
+     - 2.02
+     - -18.8
+     - 85.5
+     - 87.4
+     - +0.78
+     - 50.18
+     - 35.5
    * - ff, 85 C, 1.62 V, passives high
-     - 1.96
-     - -19.0
-     - 86.3
-     - 113.5
-     - +0.72
-     - 50.30
-     - 82.2
+     - 1.98
+     - -19.2
+     - 84.1
+     - 114.8
+     - +0.73
+     - 50.28
+     - 44.6
 
-The squarer's duty over its six input cases stayed within 49.3 to 51.0 %, the
-duty at the operating amplitude over ten mismatch seeds at each crossing
-stayed within 50.08 to 50.88 %, and
-the test mux's worst on-resistance was 2.43 kΩ (ss with low passives, inp at
-0.9 V). The CMFB's DC loop gain falls to 2.0 fast and hot at low supply, where
-its margin is largest.
+At every crossing both start-up boosts let go (gates at 1.5 to 10.3 mV at the
+end of the run). The squarer's duty over its six input cases stayed within 47.2
+to 52.4 %, the duty at the operating amplitude over ten mismatch seeds at each
+crossing stayed within 49.8 to 53.6 %, and the test mux's worst on-resistance
+was 2.43 kΩ (ss with low passives, inp at 0.9 V). The operating motional
+current spans 50 µA (ff, hot, passives high) to 75 µA.
 
 Test tone
 ---------
@@ -288,5 +292,53 @@ held the rejection (79.3 dB worst, ss_cold_passives_low), the load headroom
 (0.64 V) and the tail (0.17 V), but the transresistance was 29.4 to 29.9 kΩ
 at ff_cold and down to 29.9 kΩ at ss_cold_passives_low, under our 30 kΩ row.
 The spread over the seeds was only 0.5 kΩ, so the corner itself was short, and
-each Rf segment was lengthened from 20.1 to 21.2 µm. The run after that change
-is below.
+each Rf segment was lengthened from 20.1 to 21.2 µm. After that change the
+same command gave, over all 140 seeds: 79.2 dB of rejection and 0.64 V of load
+headroom (both at ss_cold_passives_low), 0.17 V on the tail, and 30.9 kΩ of
+transresistance (ff_cold). Every row was met.
+
+Extraction of the drawn core
+----------------------------
+
+``signoff extract signoff/core.toml tia_core feedback cmfb bias_filter`` writes
+the capacitance-only netlists that every bench simulates. The capacitance that
+each drawn block adds between an output and the input that the disk's
+feedthrough reaches, read from those netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - outp to inp (fF)
+     - outn to inn (fF)
+     - All wiring (fF)
+     - Area (µm²)
+   * - tia_core
+     - 0.175
+     - 0.146
+     - 300
+     - 1,291
+   * - feedback
+     - 0.009
+     - 0.004
+     - 27
+     - 387
+   * - cmfb
+     -
+     -
+     - 385
+     - 3,425
+   * - bias_filter
+     -
+     -
+     - 5,203
+     - 51,398
+
+The drawn blocks add 0.18 fF and 0.15 fF to the pairs, under the 1 fF that
+the upper level allows for the routes between them, and the core takes
+0.0565 mm² (areas from the lvs check of ``signoff run signoff/core.toml``).
+Most of the wiring in cmfb and bias_filter is metal4 over the MIM arrays, which
+Magic extracts beside the MIM devices. The loop gain at ff_cold was 1.655 on the
+schematic in the first circuit's CI run and 1.655 with all four blocks
+extracted (``signoff sim signoff/devglass.toml loopgain --corner ff_cold``,
+before Rf was lengthened, 1.711 after), inside the budget of a 10 % drop.
