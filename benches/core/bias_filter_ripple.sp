@@ -14,7 +14,7 @@ Xcmfb_tail vss vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4
 Xload_p vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=40
 Xload_n vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=40
 Xcmfb_ref vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
-Xsquarer_tail vss vbn_sq vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4
+Xsquarer_line vss vbn_sq vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=3
 
 * Ripple of each line against its own rail per volt on vdd, and the filter's
 * attenuation from 10 kHz to 1 MHz
