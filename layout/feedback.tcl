@@ -52,7 +52,8 @@ proc tag {name layer x y} {
 
 # Rf array: dummy, R1, R3, R2, R4, dummy. Outputs leave at the top, inputs at
 # the bottom, and the mid nodes rn and rp cross over on metal2.
-place [device sky130_fd_pr__res_high_po_0p69 l 21.2 nx 6 guard 1] rf 0 0
+set rf_l 21.2
+place [device sky130_fd_pr__res_high_po_0p69 l $rf_l nx 6 guard 1] rf 0 0
 proc column {k} { return [expr {-2.925 + 1.17 * $k}] }
 
 # Level shunts at the ends, lead MIMs side by side under the array. lead_p is
@@ -72,8 +73,11 @@ foreach side {-1 1} {
         rect m1 [expr {$side * 2.63}] $y [expr {$side * 3.95}] [expr {$y + 1.5}]
     }
 }
-rect locali -3.6 -13.95 -3.3 -12.7
-rect locali 3.3 -13.95 3.6 -12.7
+# Straps from the shunt rings up into the array ring's bottom li, which lies
+# 2.56 to 2.73 um beyond the resistor body's end
+set ring_li [expr {-$rf_l / 2.0 - 2.6}]
+rect locali -3.6 -13.95 -3.3 $ring_li
+rect locali 3.3 -13.95 3.6 $ring_li
 
 # Outputs run down the outer sides to the shunt drains and lead top plates
 foreach k {1 2} side {-1 1} {
