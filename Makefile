@@ -13,7 +13,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist rtl layout check unit signoff clean loopgain psrr osc testmode bounce crossings sweeps plots
+.PHONY: all netlist rtl layout check unit signoff clean loopgain psrr osc testmode bounce crossings sweeps plots flow logic
 
 all: netlist rtl layout
 
@@ -47,8 +47,18 @@ build/devglass_count.vvp: rtl/devglass_count_cosim.sv rtl/devglass_count.sv
 	yosys -q -p "read_slang rtl/devglass_count.sv; synth -top devglass_count; check -assert" > build/devglass_count.yosys.log
 
 # Benches by name, one corner at a time
-osc loopgain psrr testmode bounce: netlist rtl layout
+osc loopgain psrr bounce: netlist rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
+
+# The 16-cycle window on transistors, then the 1024-cycle window on the model
+testmode: netlist rtl layout
+	signoff sim $(CONFIG) testmode --corner $(CORNER) $(AT)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The model's parameters at tt, committed for the logic bench
+model/devglass_tt.par: netlist layout benches/model/characterise.py
+	signoff sim $(CONFIG) model --corner tt --out build/model_params
+	cp build/model_params/spec/model/tt/devglass_tt.par $@
 
 # Longer runs outside CI; their results are kept in doc/runs.rst
 CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_cold_passives_high,ff_hot_passives_high
@@ -62,9 +72,29 @@ sweeps: netlist rtl layout
 	signoff sim $(CONFIG) osc --corner ff_hot --at ipre=12u,20u,40u --out build/sweeps/osc
 	signoff sim $(CONFIG) osc --corner ff_cold --at ipre=10u,15u,17.5u,20u,25u,30u,40u --out build/sweeps/osc_ff_cold
 
-# Picture of the drawn core, committed with this rule as its generator
+# Count logic on the real-number model, both modes and the reset test
+logic: rtl model/devglass_tt.par
+	bash benches/logic/run.sh
+
+# Count logic through ORFS, printing the routed figures
+flow:
+	bash flow/run.sh
+
+# Datasheet plots. The corner plots read the last run of signoff/devglass.toml
+# (make check); the duty seeds and the model's start-up are run here.
+GROWTH_TB := iverilog -g2012 -Wall -Wno-timescale -s model_tb -o build/plots/growth/growth.vvp \
+  -P 'model_tb.MODE="growth"' -P 'model_tb.PARAMETERS="model/devglass_tt.par"' \
+  -P model_tb.START_AT_AMPLITUDE=0 -P model_tb.EN_RISE_NS=1000 -P model_tb.CYCLES=2000000 \
+  -P model_tb.ENVELOPE_EVERY=5000 benches/model/model_tb.sv model/devglass_model.sv rtl/devglass_count.sv
+
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	signoff sim crossings/devglass.toml osc --corner tt --samples 10 -j 4 --out build/plots/duty_seeds
+	mkdir -p build/plots/growth
+	$(GROWTH_TB)
+	vvp -n build/plots/growth/growth.vvp > build/plots/growth/growth.log
+	python3 doc/plot_datasheet.py
 
 # README test command: unit tests, then every sign-off configuration
 check: netlist rtl layout unit signoff
