@@ -80,8 +80,7 @@ logic: rtl model/devglass_tt.par
 flow:
 	bash flow/run.sh
 
-# Datasheet plots. The corner plots read the last run of signoff/devglass.toml
-# (make check); the duty seeds and the model's start-up are run here.
+# Datasheet plots, from runs of their own
 GROWTH_TB := iverilog -g2012 -Wall -Wno-timescale -s model_tb -o build/plots/growth/growth.vvp \
   -P 'model_tb.MODE="growth"' -P 'model_tb.PARAMETERS="model/devglass_tt.par"' \
   -P model_tb.START_AT_AMPLITUDE=0 -P model_tb.EN_RISE_NS=1000 -P model_tb.CYCLES=2000000 \
@@ -90,7 +89,8 @@ GROWTH_TB := iverilog -g2012 -Wall -Wno-timescale -s model_tb -o build/plots/gro
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
-	signoff sim crossings/devglass.toml osc --corner tt --samples 10 -j 4 --out build/plots/duty_seeds
+	signoff sim $(CONFIG) loopgain rt_sweep osc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/plots/corners
+	signoff sim crossings/devglass.toml osc --corner tt --samples 8 -j 8 --out build/plots/duty_seeds
 	mkdir -p build/plots/growth
 	$(GROWTH_TB)
 	vvp -n build/plots/growth/growth.vvp > build/plots/growth/growth.log
@@ -105,7 +105,7 @@ unit: netlist rtl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist rtl layout
-	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending
+	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending || echo "  none"
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

@@ -22,7 +22,7 @@ Xload vdd vss clk clkload
 .control
 ac dec 50 1e3 100e6
 let vbn_ripple = mag(v(xdut.xamp.vbn))
-let vbp_ripple = mag(v(xdut.xamp.vbp) - v(vdd))
+let vbp_ripple = mag(v(xdut.xamp.vbp) - v(xdut.xamp.vdd_amp))
 meas ac vbn_low find vbn_ripple at=1e4
 meas ac vbp_low find vbp_ripple at=1e4
 meas ac vbn_high find vbn_ripple at=1e6

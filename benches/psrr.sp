@@ -24,7 +24,7 @@ Itest inn inp dc 0 ac {1 - ripple}
 .control
 op
 let out_cm_v = (v(outp) + v(outn))/2
-let load_headroom_v = v(vdd) - out_cm_v
+let load_headroom_v = v(xdut.xamp.vdd_amp) - out_cm_v
 let tail_v = v(xdut.xamp.xcore.tail)
 let offset_mv = 1e3*(v(outp) - v(outn))
 print out_cm_v load_headroom_v tail_v offset_mv

@@ -14,10 +14,11 @@ Vlevel vlevel 0 0
 Xref vdd iref iref_src
 
 * devglass wired as in its netlist, opened at the pair's gates and at vcmfb
-Xcore vdd vss gatep gaten outp outn vbn vbp vcmfb_gate tia_core
+Xsupply vdd vss vdd_amp amp_supply
+Xcore vdd_amp vss gatep gaten outp outn vbn vbp vcmfb_gate tia_core
 Xfeedback inp inn outp outn vlevel vss feedback
-Xcmfb vdd vss outp outn vcmfb vbn vbp cmfb
-Xbias vdd vss iref en vbn vbp vbn_sq bias_filter
+Xcmfb vdd_amp vss outp outn vcmfb vbn vbp cmfb
+Xbias vdd_amp vss iref en vbn vbp vbn_sq bias_filter
 Xwiring vss inp inn outp outn vbn vbp vcmfb devglass_amp_wiring
 Cvbn_sq vbn_sq vss 10f
 Xsquarer vdd vss outp outn vbn_sq en clk squarer

@@ -13,13 +13,13 @@ Xpads outp outn inp inn vss pads
 Xdisk outp outn inp inn disk
 
 .control
-tran 20n 250u 0 50n uic
+tran 20n 150u 0 50n uic
 let settle_a = -i(vdd)
 let settle_b = (v(outp) + v(outn))/2
 
 * both boosts must have let go, their gates at vss
-meas tran boost_vbn_gate_v find v(xamp.xbias.vbn_sense) at=250u
-meas tran boost_vbp_gate_v find v(xamp.xbias.vbp_boost) at=250u
+meas tran boost_vbn_gate_v find v(xamp.xbias.vbn_sense) at=150u
+meas tran boost_vbp_gate_v find v(xamp.xbias.vbp_boost) at=150u
 .endc
 .include $ROOT/benches/lib/settle.sp
 .end

@@ -190,9 +190,7 @@ Third review
 After the first circuit landed, its netlists, benches and waveforms were read
 as at a design review, with a few short runs, and a reviewer who had no part in
 the work read the plan for the drawn core and the model against the built
-schematics. The cases below carry on the numbering. Those that belong to the
-model are listed with the test that will cover them, and stay on
-``signoff/pending`` until the model exists.
+schematics. The cases below carry on the numbering.
 
 .. list-table::
    :header-rows: 1
@@ -208,21 +206,24 @@ model are listed with the test that will cover them, and stay on
        against 1.65 in AC. The 20 µA preset is past the linear edge there,
        although the plan put it below the edge at every corner.
      - medium
-     - The budget now names ff_cold as the corner with the lowest linear
-       edge. The preset sweep puts the edge between 15 and 17.5 µA there
-       (implied gain 1.68 up to 15 µA, 1.43 at 17.5 µA). osc_every_corner
-       still reads a positive drift at 20 µA, so the loop sustains that
-       current, but the figure is a large-signal gain at ff_cold.
-     - The preset sweep in the runs document. The model must reproduce the
-       edge, and its operating-current row will hold it (not built yet).
+     - The budget names ff_cold as the corner with the lowest linear edge.
+       On the first circuit the preset sweep put the edge between 15 and
+       17.5 µA. On the extracted core with the rebuilt squarer and the longer
+       Rf the edge is soft: the implied gain falls from 1.745 at 10 µA to
+       1.730 at 30 µA, and 20 µA reads 1.741 against 1.74 in AC.
+     - The preset sweep on the transistors and on the model side by side in
+       the runs document (within 0.005 % of drift at every preset). The
+       model's own drift from 20 µA is printed at every corner.
    * - 16
      - At the operating amplitude both outputs swing nearly rail to rail and
        the stage clips on both sides, so a one-sided soft limiter in the model
        would put its operating current far from the transistors' 59 to 80 µA.
      - medium
-     - The model's limit is a describing function measured at each corner.
-     - The model bench's operating-current row, within 15 % of the
-       transistors (not built yet).
+     - The model's limit is a pair of complex describing functions measured
+       at each corner, of the transresistance and of the input impedance,
+       which grows from 3.4 to 7.4 kΩ at tt as the stage clips.
+     - ``model_op_current``: the model's operating current within 15 % of
+       the transistors' (2.0 % at ff_cold, 4.4 % at tt in the first runs).
    * - 17
      - The clock's edges follow the supply. With 26 to 40 mV of bounce from
        the logic on the shared rail, the clk period spread 14 ps at tt and
@@ -232,8 +233,10 @@ model are listed with the test that will cover them, and stay on
      - The squarer was rebuilt: a pfet pair on an nfet mirror, pseudo-NMOS
        stages whose pull-ups are line currents and whose thresholds are nfet
        thresholds to vss, and a local supply through 200 Ω with 5.4 pF to vss.
-       The spread is now 7 ps at tt and ss_cold and 8.3 ps at ff_hot, most of
-       it the amplifier's own.
+       That left 13.4 ps at ff_cold on the extracted core, carried by the
+       amplifier's outputs clipping at a rail that rang. The amplifier, CMFB
+       and bias now run from amp_supply, 20 Ω with about 48 pF of gate decap,
+       and the spread is 4.3 to 7.7 ps over the corners.
      - ``bounce``: the whole oscillator at its operating current with a
        clock tree on the shared rail, held at 10 ps or less, with the same
        run's floor held at 2 ps or less.
@@ -257,8 +260,10 @@ model are listed with the test that will cover them, and stay on
      - The model has no tester input and no unbonded case, so the
        1024-cycle window in TEST mode has nothing to count.
      - medium
-     - The model takes a real-valued test_pad and a ``bonded`` parameter.
-     - The logic bench's TEST cases and testmode on the model (not built yet).
+     - The model takes a real-valued test_pad through the TEST path
+       characterised at 50.3 MHz, and a ``BONDED`` parameter.
+     - ``model_test_count`` (1024-cycle window in TEST mode, 5151 against
+       5150.7) at every corner, and the logic bench's TEST cases.
    * - 21
      - A model that starts at the operating amplitude gives a valid clock as
        soon as en rises, while the transistors need the bias settling and
@@ -267,8 +272,8 @@ model are listed with the test that will cover them, and stay on
      - The model waits the bias settling and grows from a small seed by its
        describing function. Starting at the operating amplitude is a bench
        option.
-     - A model test comparing the time to 90 % amplitude with
-       ln(A_op/A_seed) τ (not built yet).
+     - ``test_growth_from_the_seed`` in ``tests/test_model.py``: the time
+       to 90 % amplitude within 5 % of ln(A_op/A_seed) τ.
    * - 22
      - The drawn leaves lose their wire estimates, which sat on the nets
        between blocks, so the extracted rows would carry less wiring than

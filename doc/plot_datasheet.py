@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots, written to doc/*.png by make plots. The corner plots read
-the last run of signoff/devglass.toml, the others the runs of make plots."""
+"""Datasheet plots in doc/, from the runs of make plots"""
 
 import re
 import sys
@@ -13,7 +12,7 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 PLOTS = ROOT / "build" / "plots"
-SIGNOFF = ROOT / "build" / "signoff" / "devglass" / "spec"
+CORNER_RUNS = PLOTS / "corners" / "spec"
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -27,9 +26,9 @@ def figure(log, name):
 
 
 def run_log(bench, corner):
-    log = SIGNOFF / bench / corner / "run.log"
+    log = CORNER_RUNS / bench / corner / "run.log"
     if not log.exists():
-        sys.exit(f"plot_datasheet: {log} is missing, run signoff run signoff/devglass.toml first")
+        sys.exit(f"plot_datasheet: {log} is missing, run make plots")
     return log
 
 
@@ -57,9 +56,9 @@ def loop_gain():
 def transresistance():
     fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for corner in CORNERS:
-        path = SIGNOFF / "rt_sweep" / corner / "rt_sweep.txt"
+        path = CORNER_RUNS / "rt_sweep" / corner / "rt_sweep.txt"
         if not path.exists():
-            sys.exit(f"plot_datasheet: {path} is missing, run signoff run signoff/devglass.toml first")
+            sys.exit(f"plot_datasheet: {path} is missing, run make plots")
         rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
         frequency = [float(row[0]) / 1e6 for row in rows]
         magnitude.semilogx(frequency, [float(row[1]) for row in rows], label=corner)

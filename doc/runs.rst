@@ -6,8 +6,12 @@ specification's table does not hold. Each one was run once with the command
 given, and its figures are recorded here, with the netlists it ran on. The
 sections on the test tone, the ff_hot presets, the bias lines and mismatch ran
 on the schematic of the first circuit, before the core was drawn and the
-squarer rebuilt, and have not been rerun since. A rerun after a change to a
-block should replace the block's lines.
+squarer rebuilt, and have not been rerun since. Apart from the amp_supply row
+of the first table on supply bounce, every run here predates amp_supply, the
+amplifier's filtered supply. It sits 28 mV below vdd at DC and follows vdd's
+ripple at 1 MHz within 1 %, so the sign-off run's headroom and vbp ripple rows
+now read against it. A rerun after
+a change to a block should replace the block's lines.
 
 Crossings
 ---------
@@ -177,8 +181,8 @@ near the operating current, while a clock tree of four clkbuf_16, each driving
 2 nH with 200 pF of decoupling, which gives 26 mV of bounce at ss_cold and 39
 to 46 mV at tt and the fast corners. The bench prints the peak-to-peak spread
 of the clk periods with the logic switching and with it idle. CI runs it at the
-five corners, with 60 periods after 20 of settling. The figures below took 120
-periods.
+five corners, with 60 periods after 20 of settling. The first two rows below
+took 120 periods, the last two the 60 of CI.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +211,12 @@ periods.
      - 5 ps
      - 13.4 ps
      - 8.7 ps
+   * - Amplifier on amp_supply, extracted core
+     - 5.3 ps
+     - 5.3 ps
+     - 4.4 ps
+     - 7.7 ps
+     - 4.3 ps
 
 The floor with the logic idle was 1 to 1.2 ps in every run. With the first
 squarer at ss_cold, moving only the squarer and its load onto an ideal supply
@@ -219,16 +229,47 @@ signal phase. At the operating amplitude the outputs clip near both rails. With 
 preset lowered from 70 to 30 µA at ff_cold, where the outputs stay clear of
 the rails, the spread fell from 13.4 to 8.9 ps although the slope at each zero
 crossing fell by 2.3 times, so the clipping carries most of the supply into the
-edges. The amplitude control that is still to come, on vlevel, should take it
-out.
+edges.
+
+At ff_cold, copies of the upper level with the amplifier, its CMFB and its
+bias on a supply of their own (``signoff sim signoff/devglass.toml bounce
+--corner ff_cold``, extracted core, 60 periods) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier supply
+     - Bounce
+     - Spread
+   * - vdd, as before
+     - 44.9 mV
+     - 13.4 ps
+   * - vdd, with 100 pF more from vdd to vss
+     - 31.4 mV
+     - 10.8 ps
+   * - 10 Ω and 100 pF from vdd (ideal elements)
+     - 34.5 mV
+     - 6.0 ps
+   * - 20 Ω and 50 pF from vdd (ideal elements)
+     - 39.2 mV
+     - 6.2 ps
+
+Decoupling alone lowers the bounce but leaves 0.34 ps per mV; the series
+resistor halves the edges' sensitivity. The amplifier now runs from
+amp_supply, 20 Ω of metal1 with an nfet gate decap of about 48 pF, and the
+last row of the first table is that circuit (``signoff sim
+signoff/devglass.toml bounce --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``), with
+34, 21, 27, 38 and 40 mV of bounce. amp_supply is a schematic, not drawn yet.
 
 Linear edge at ff_cold
 ----------------------
 
-``signoff sim signoff/devglass.toml osc --corner ff_cold --at ipre=...`` on the
-schematic of the first circuit (before the squarer was rebuilt and Rf
-lengthened). The implied loop gain is 1 + drift × 2Lx/(Rx t), with
-2Lx/(Rx t) = 137.9 for 300 cycles.
+``signoff sim signoff/devglass.toml osc --corner ff_cold --at
+ipre=10u,15u,20u,25u,30u`` on the extracted core, with the rebuilt squarer and
+the longer Rf. The implied loop gain is 1 + drift × 2Lx/(Rx t), with
+2Lx/(Rx t) = 137.9 for 300 cycles. The model column is the model bench's own
+drift run (300 cycles from the same preset, Q = 130,000) on the parameters that
+``signoff sim`` of the model bench characterised at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -237,50 +278,50 @@ lengthened). The implied loop gain is 1 + drift × 2Lx/(Rx t), with
      - Drift (%)
      - Implied loop gain
      - Lowest output (V)
-   * - 5
-     - +0.497
-     - 1.69
-     - 0.84
+     - Model drift (%)
+     - Model implied gain
    * - 10
-     - +0.496
-     - 1.68
-     - 0.76
+     - +0.540
+     - 1.745
+     - 0.74
+     - +0.536
+     - 1.740
    * - 15
-     - +0.495
-     - 1.68
-     - 0.69
-   * - 17.5
-     - +0.310
-     - 1.43
-     -
+     - +0.539
+     - 1.744
+     - 0.66
+     - +0.535
+     - 1.738
    * - 20
-     - +0.262
-     - 1.36
-     - 0.61
+     - +0.537
+     - 1.741
+     - 0.58
+     - +0.534
+     - 1.736
    * - 25
-     - +0.391
-     - 1.54
-     - 0.54
+     - +0.534
+     - 1.737
+     - 0.51
+     - +0.530
+     - 1.730
    * - 30
-     - +0.268
-     - 1.37
-     - 0.46
-   * - 40
-     - +0.235
-     - 1.32
-     -
-   * - 60
-     - +0.030
-     - 1.04
-     -
+     - +0.529
+     - 1.730
+     - 0.43
+     - +0.525
+     - 1.724
 
-Up to 15 µA the drift gives the AC loop gain (1.65) within 2 %, so the linear
-edge at ff_cold lies between 15 and 17.5 µA, below the 20 µA preset of osc. The
-implied gain above the edge is not monotonic (25 µA reads higher than 20 and
-30 µA), so above the edge the 300-cycle drift is no clean measure of a large
-signal gain, and the model's describing function will have to be taken from
-its own sine runs. The oscillator settles at 80.6 µA here, where the large
-signal gain is one.
+The loop gain in AC is 1.74 at ff_cold (loopgain, extracted core), so the
+20 µA preset of osc now reads the small-signal gain within 0.1 %. The gain
+falls softly above 20 µA, by 0.6 % at 30 µA, and the model follows the
+transistors within 0.4 % of gain at every preset. The model itself falls to
+1.66 at 40 µA. Its oscillator settles at 79.1 µA with Q at 100, and the
+transistors' at 77.5 µA (model bench at ff_cold).
+
+On the first circuit (before the squarer was rebuilt and Rf lengthened) the
+same sweep gave 1.68 up to 15 µA and then an abrupt and non-monotonic drop to
+1.36 at 20 µA and 1.54 at 25 µA. That drop was not traced to a device, and
+it does not appear on the present circuit.
 
 Supply rejection seeds at the fast corners and crossings
 --------------------------------------------------------

@@ -147,11 +147,16 @@ module devglass_model #(
   // One pole for a lagging entry, one zero for a leading one, exact at THETA.
   // The output is held over each step, which delays its fundamental by half a
   // step and scales it by sinc, so the target is turned and scaled back first.
+  // A lag that no stable pole reaches (about 87 degrees or more) is fitted as
+  // its negative, a leading entry, with the sign in b; an amplifier with its
+  // feedback on the wrong side is then modelled too.
   task automatic fit_section(input int k);
-    real hold, target_re, target_im, magnitude_squared, inverse_re, inverse_im;
+    real hold, target_re, target_im, magnitude_squared, inverse_re, inverse_im, sign;
     hold = $sin(0.5 * THETA) / (0.5 * THETA);
     target_re = (z_re[k] * $cos(0.5 * THETA) - z_im[k] * $sin(0.5 * THETA)) / hold;
     target_im = (z_re[k] * $sin(0.5 * THETA) + z_im[k] * $cos(0.5 * THETA)) / hold;
+    sign = 1.0;
+    section_zero[k] = 1'b1;
     if (target_im <= 0.0) begin
       magnitude_squared = target_re ** 2 + target_im ** 2;
       inverse_re = target_re / magnitude_squared;
@@ -159,13 +164,18 @@ module devglass_model #(
       section_zero[k] = 1'b0;
       section_b[k] = 1.0 / (inverse_re + inverse_im * $cos(THETA) / $sin(THETA));
       section_a[k] = section_b[k] * inverse_im / $sin(THETA);
-      if (section_a[k] >= 1.0 || section_a[k] <= -1.0)
-        $fatal(1, "devglass_model: entry %0d lags too far for one pole", k);
-    end else begin
-      section_zero[k] = 1'b1;
+      if (section_a[k] >= 1.0 || section_a[k] <= -1.0) begin
+        sign = -1.0;
+        target_re = -target_re;
+        target_im = -target_im;
+        section_zero[k] = 1'b1;
+      end
+    end
+    if (section_zero[k]) begin
       section_b[k] = target_re + target_im * $cos(THETA) / $sin(THETA);
       section_a[k] = target_im / (section_b[k] * $sin(THETA));
     end
+    section_b[k] = sign * section_b[k];
     section_memory[k] = 0.0;
   endtask
 

@@ -15,9 +15,13 @@ Cfeedn outn inn 1f
 .ends devglass_amp_wiring
 
 .subckt devglass_amp vdd vss iref en vlevel inp inn outp outn vbn_sq
-Xcore vdd vss inp inn outp outn vbn vbp vcmfb tia_core
+* The amplifier, its CMFB and its bias run from vdd_amp, filtered from the
+* shared rail, so that the logic's ringing on vdd stays out of the clipped
+* outputs and the clock edges
+Xsupply vdd vss vdd_amp amp_supply
+Xcore vdd_amp vss inp inn outp outn vbn vbp vcmfb tia_core
 Xfeedback inp inn outp outn vlevel vss feedback
-Xcmfb vdd vss outp outn vcmfb vbn vbp cmfb
-Xbias vdd vss iref en vbn vbp vbn_sq bias_filter
+Xcmfb vdd_amp vss outp outn vcmfb vbn vbp cmfb
+Xbias vdd_amp vss iref en vbn vbp vbn_sq bias_filter
 Xwiring vss inp inn outp outn vbn vbp vcmfb devglass_amp_wiring
 .ends devglass_amp

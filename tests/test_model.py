@@ -74,6 +74,35 @@ def test_growth_from_the_seed(tmp_path):
     assert value(result.stdout, "growth_s") == pytest.approx(estimate, rel=0.05)
 
 
+def test_inverting_transresistance(tmp_path):
+    # An entry in the left half-plane is fitted as its negative
+    inverting = CASES / "model_inverting.par"
+    result = run_model(tmp_path, MODE="rt", PARAMETERS=str(inverting), BONDED=0)
+    assert result.returncode == 0, result.stdout
+    model = complex(value(result.stdout, "rt_re"), value(result.stdout, "rt_im"))
+    expected = complex(parameter("z21_re", inverting), parameter("z21_im", inverting))
+    assert expected.real < 0
+    assert abs(model) == pytest.approx(abs(expected), rel=0.01)
+    assert math.degrees(cmath.phase(model / expected)) == pytest.approx(0.0, abs=0.5)
+
+
+def test_inverting_amplifier_counts_zero(tmp_path):
+    result = run_model(tmp_path, MODE="count", PARAMETERS=str(CASES / "model_inverting.par"), WIN_SHORT=1)
+    assert result.returncode == 0, result.stdout
+    assert value(result.stdout, "count") == 0
+
+
+def test_growth_slowed_by_compression(tmp_path):
+    # Compresses from a quarter of the operating amplitude, so the last part
+    # of the growth is slower than the small-signal estimate, but not by half
+    result = run_model(tmp_path, MODE="growth", PARAMETERS=str(TYPICAL), START_AT_AMPLITUDE=0,
+                       Q=2000, EN_RISE_NS=1000.0, CYCLES=20000)
+    assert result.returncode == 0, result.stdout
+    tau = value(result.stdout, "tau_s")
+    estimate = tau * math.log(0.9 * value(result.stdout, "op_amplitude") / value(result.stdout, "seed_amplitude"))
+    assert 1.02 < value(result.stdout, "growth_s") / estimate < 1.2
+
+
 @pytest.mark.parametrize("bonded, test, expected", [(0, 1, 50.3e6 * 1.6e-6), (1, 0, 61e6 * 1.6e-6)])
 def test_short_window_count(tmp_path, bonded, test, expected):
     result = run_model(tmp_path, MODE="count", PARAMETERS=str(TYPICAL), BONDED=bonded, TEST=test, WIN_SHORT=1)

@@ -1,0 +1,666 @@
+devglass datasheet
+==================
+
+devglass is the sustaining amplifier of a 61 MHz wine-glass disk MEMS
+reference oscillator, hard IP on SKY130 for the radio chip of an autonomous
+sensor node. It holds the disk in a series-resonant loop, squares the carrier
+into the chip's reference clock, and carries the count logic that the
+production tester reads before and after the MEMS die is bonded. It runs from
+the chip's 1.62 to 1.98 V logic supply, which it shares with the logic, over
+-40 to 85 C.
+
+The amplifier is a single-stage fully differential transresistance amplifier
+(an nfet_01v8_lvt pair with pfet loads) in shunt-shunt feedback through
+res_high_po resistors, with about 2 Rf of DM transresistance. The disk's drive
+electrodes sit on outp and outn and its sense electrodes on inp and inn, so both
+inputs are virtual grounds, and the output is taken from the opposite side for
+zero phase. A CMFB on res_high_po dividers holds the output common mode. Every
+mirror gate line is bypassed by MIM capacitance to the rail that its mirror
+references, so above the gm/C pole of each line the currents ignore supply
+ripple. The squarer uses the same idea for its edges and runs from a local
+supply filtered through 200 Ω and 5.4 pF. The amplifier, its CMFB and its
+bias run from a local supply too, fed through 20 Ω with about 48 pF of gate
+decap, so that the logic's ringing on the shared rail stays out of the clipped
+outputs and the clock edges. There is no trim.
+
+::
+
+              +-------------- disk (bench model) ---------------+
+              | Rx-Lx-Cx driven by v(outp,outn) - v(inp,inn)    |
+              | C3 8 fF outp-inp and outn-inn, 0.3 pF pad a port|
+              +------+-------------------------------+----------+
+                 inp, inn                        outp, outn
+   test_pad --[test_mux]--+--[feedback: Rf || shunt]--+------> [squarer] --> clk --> [count logic] --> scan_out
+                          +--------[tia_core]---------+--[cmfb]                     clk_ref, start, win_short
+   iref, en --> [bias_filter: stacked diodes, 40 pF to own rail] --> vbn, vbp, vbn_sq
+   vdd --[amp_supply: 20 ohm, 48 pF]--> vdd_amp of tia_core, cmfb, bias_filter
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V, shared with the chip's logic
+   * - vss
+     - ground
+     - ground and the only substrate net
+   * - iref
+     - input
+     - 10 µA bias reference current into the pin
+   * - en
+     - input
+     - high enables the bias, the amplifier and the squarer; low is standby
+   * - test
+     - input
+     - high connects test_pad to inp through 20 kΩ and 2 pF (TEST mode)
+   * - test_pad
+     - analog
+     - tester tone in TEST mode; leave it at the tester's 50 Ω otherwise
+   * - vlevel
+     - analog
+     - gates of the level shunts across Rf; hold at vss (the amplitude
+       control that will drive it is not part of this release)
+   * - inp, inn
+     - analog
+     - disk sense electrodes
+   * - outp, outn
+     - analog
+     - disk drive electrodes
+   * - clk
+     - output
+     - reference clock, CMOS, sized for one clkbuf_4 and its wire
+   * - clk_ref
+     - input
+     - tester's 10 MHz reference for the count
+   * - rst_n
+     - input
+     - count logic reset, asserted low asynchronously, released through a
+       synchroniser in each clock domain
+   * - start
+     - input
+     - starts a count, sampled on clk_ref
+   * - win_short
+     - input
+     - high: 16-cycle window, low: 1024-cycle window of clk_ref
+   * - scan_out
+     - output
+     - 16-bit count, MSB first
+   * - done
+     - output
+     - high after bit 0 of the count, until the next start
+
+Operation
+---------
+
+With en high the bias lines charge, boosted until they near their level, and
+the bias and the output common mode settle within 45 µs of the supply ramp at
+every corner. The oscillator then grows from the disk's thermal motion with
+the time constant τ = −2Lx/(Re Zamp + Rx), about 0.6 ms at tt, so the clock
+reaches 90 % of its amplitude after 7 to 13 ms (model, below). At the operating
+amplitude both outputs swing nearly rail to rail, the motional current settles
+near 70 µA, and the squarer's clock has a duty cycle within 49.5 to 52.7 % at
+every corner.
+
+With en low the IP draws at most 0.53 µA beside the reference's own current,
+and clk stays at vss.
+
+In TEST mode (test high, before bonding) the tester drives a tone into inp
+through the test mux, and the amplifier and squarer turn it into clk. With
+TEST off the mux leaves inp and inn balanced within 0.001 fF.
+
+The count logic counts clk edges over a window of 16 or 1024 clk_ref cycles
+and shifts the count out on scan_out. A dead oscillator reads 0.
+
+Specification
+-------------
+
+Each figure is the worst over the five corners of the specification (and over
+the 20 mismatch seeds where the row has them), from the sign-off run of 2026-12-23 (``signoff run
+signoff/devglass.toml``). "Extracted core" means that tia_core, feedback, cmfb
+and bias_filter are simulated from their extracted layouts (capacitance only),
+while amp_supply, the squarer and the test mux are schematics and the routes
+between blocks are the estimates of the upper SPICE level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Source
+   * - Loop gain at resonance, magnitude times cosine of phase
+     - at least 1.3
+     - 1.711
+     - ff_cold
+     - extracted core
+   * - Loop gain with the motional branch removed, at every zero-phase crossing
+     - at most −6 dB
+     - −17.2 dB
+     - ss_cold
+     - extracted core
+   * - CMFB loop phase margin
+     - at least 55°
+     - 97.0°
+     - ff_cold
+     - extracted core
+   * - Phase margin of the amplifier's own shunt-shunt loop
+     - at least 45°
+     - 74.2°
+     - ss_hot
+     - extracted core
+   * - Supply-to-differential-output attenuation at 1 MHz, worst of 20 seeds at tt, ss_cold and ss_hot
+     - at least 40 dB
+     - 76.5 dB
+     - ss_hot, seed 12
+     - extracted core
+   * - The same, stretch
+     - at least 52 dB
+     - 76.5 dB, met
+     - ss_hot, seed 12
+     - extracted core
+   * - Input-referred noise current at 61 MHz (.noise estimate)
+     - at most 2.5 pA/√Hz
+     - 0.667 pA/√Hz
+     - tt (specified there)
+     - extracted core
+   * - Envelope drift over 300 cycles from the 20 µA preset, typical
+     - at least 0 %
+     - +0.789 %
+     - tt
+     - extracted core
+   * - The same, every corner
+     - at least 0 %
+     - +0.537 %
+     - ff_cold
+     - extracted core
+   * - Clock duty cycle, whole circuit
+     - 45 to 55 %
+     - 49.54 to 52.74 %
+     - ss_cold (52.74)
+     - extracted core
+   * - Count in TEST mode, 16-cycle window, whole circuit with its logic
+     - at most 1 count
+     - 0.52
+     - every corner
+     - extracted core
+   * - Power with TEST off, oscillating, 1.8 V and 27 °C
+     - at most 6 mW
+     - 2.99 mW
+     - ss_cold
+     - extracted core
+   * - Bias and output CM settled to 1 % after the supply ramp
+     - at most 100 µs
+     - 44.9 µs
+     - ss_hot
+     - extracted core
+   * - Model transresistance at 61 MHz against the transistors
+     - at most 10 %
+     - 0.04 %
+     - every corner
+     - model, parameters from the extracted core
+   * - Count on the model, 1024-cycle window, disk bonded
+     - at most 1 count
+     - 0.4
+     - every corner
+     - model
+   * - Leeson phase-noise floor, stretch (an estimate)
+     - at most −130 dBc/Hz
+     - −158.3 dBc/Hz, met
+     - ss_hot
+     - model, noise from the extracted core
+   * - Self-checking logic bench and reset test in Icarus
+     - 0 failures
+     - 0
+     - no corner
+     - RTL around the model
+   * - Worst setup slack after routing, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 8.626 ns
+     - slow and fast
+     - routed count logic
+   * - Worst hold slack after routing, the same
+     - at least 0 ns
+     - 0.106 ns
+     - slow and fast
+     - routed count logic
+   * - Routing DRC and antenna violations
+     - 0
+     - 0
+     - the routed layout
+     - routed count logic
+
+Rows of our own
+---------------
+
+Rows that the specification does not name but the design needs, all on the
+extracted core and all met, from the same run. The vbp ripple row's figure
+comes from ``signoff sim signoff/devglass.toml bias_lines`` at the five
+corners later that day, after its reference moved from vdd to vdd_amp, the
+rail that the vbp mirror sits on since amp_supply was added. The drawn core's
+own rows (``signoff/core.toml``: each block alone) are met as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+   * - clk period spread, peak-to-peak, with the logic bouncing the shared supply
+     - at most 10 ps
+     - 7.7 ps (4.3 to 7.7)
+     - ff_cold
+   * - The same run's spread with the logic idle, the measurement's floor
+     - at most 2 ps
+     - 1.1 ps
+     - ss_cold
+   * - vbn boost follower gate after start-up
+     - at most 0.1 V
+     - 10.6 mV
+     - ss_hot
+   * - vbp boost pull-down gate after start-up
+     - at most 0.1 V
+     - 3.9 mV
+     - ss_hot
+   * - Model's operating motional current against the transistors', Q 100 in both
+     - at most 15 %
+     - 5.2 %
+     - ss_hot
+   * - Count on the model in TEST mode, 1024-cycle window, before bonding
+     - at most 1 count
+     - 0.28
+     - every corner
+   * - vdd_amp, the loads' rail, less the output CM, each psrr seed
+     - at least 0.45 V
+     - 0.558 V
+     - ss_cold, seed 6
+   * - Tail drain voltage, each psrr seed
+     - at least 0.12 V
+     - 0.188 V
+     - tt, seed 3
+   * - DM transresistance at 61 MHz, each psrr seed
+     - at least 30 kΩ
+     - 37.1 kΩ
+     - tt, seed 10
+   * - Amplitude change between two windows at the end of the duty run
+     - ±1 %
+     - 0.013 %
+     - ss_cold
+   * - DM output shift from TEST off to TEST on, no tone
+     - ±20 mV
+     - 0.017 mV
+     - ff_hot
+   * - Supply current change of the amplifier and mux, TEST off to on
+     - ±5 %
+     - 0.004 %
+     - ff_hot
+   * - Supply current with en low, the reference's own aside
+     - at most 5 µA
+     - 0.53 µA
+     - ff_hot
+   * - Highest clk voltage with en low
+     - at most 0.1 V
+     - 38 nV
+     - ff_hot
+   * - Squarer duty, 0.1 V peak, 0.55 V CM, 61 MHz
+     - 45 to 55 %
+     - 46.01 %
+     - ff_hot
+   * - Squarer duty, 0.8 V peak, 0.9 V CM, 61 MHz
+     - 45 to 55 %
+     - 52.18 %
+     - ss_cold
+   * - Squarer duty, 0.1 V peak, 50.3 MHz
+     - 45 to 55 %
+     - 46.46 %
+     - ff_hot
+   * - Squarer duty after en rises
+     - 45 to 55 %
+     - 52.11 %
+     - ss_cold
+   * - Capacitance the squarer adds to an output
+     - at most 15 fF
+     - 8.81 fF
+     - ss_cold
+   * - clk swing with no squarer input
+     - at most 10 mV
+     - 0 mV
+     - every corner
+   * - inp less inn capacitance, TEST off
+     - ±1 fF
+     - −0.000001 fF
+     - ss_cold
+   * - Transmission gate on-resistance, inp at 0.9 V
+     - at most 3 kΩ
+     - 2.39 kΩ
+     - ss_cold
+   * - Tone current into inp under TEST, 0.4 V at 50.3 MHz
+     - at least 14 µA
+     - 15.6 µA
+     - ss_hot
+   * - Tone current into inp with TEST off
+     - at most 0.1 µA
+     - 0.004 µA
+     - ff_hot
+   * - DC current into inp under TEST, no tone
+     - ±100 pA
+     - −5.3 pA
+     - ff_hot
+   * - vbn ripple against vss at 1 MHz, per volt on vdd
+     - at most −50 dB
+     - −55.6 dB
+     - ss_cold
+   * - vbp ripple against vdd_amp at 1 MHz, per volt on vdd
+     - at most −50 dB
+     - −54.6 dB
+     - ss_cold
+
+Area and power
+--------------
+
+The four drawn blocks take 0.0565 mm² (``signoff run signoff/core.toml``,
+the same day): bias_filter 51,398 µm², of which about 41,400 µm² is MIM, cmfb
+3,425 µm², tia_core 1,291 µm² and feedback 387 µm². Not drawn yet: amp_supply,
+whose gate decap alone is 6,000 µm² and which could sit under the bias
+filter's MIM, the squarer (3,200 µm² of MIM) and the test mux (2,000 µm² of
+MIM). The count logic through the OpenROAD flow (sky130hd) has 3,166 µm² of
+standard cells on a die of 7,272 µm².
+
+Oscillating with TEST off at 1.8 V and 27 °C the IP draws 2.97 to 2.99 mW
+over the five process corners (power bench, extracted core, with the disk at
+20 µA of motional current), counting the bench's 10 µA reference source and
+the clkbuf_4 load on clk, which share vdd in that bench. With en low it draws
+at most 0.53 µA beside the reference's own current.
+
+Frequency pulling
+-----------------
+
+The amplifier's phase at the carrier moves the oscillation off the disk's
+series resonance by tan φ/(2Q). With the loop phase of the model at each
+corner (the model bench, parameters from the extracted core) and Q = 130,000:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop phase
+     - Pulling
+   * - tt
+     - −25.3°
+     - −1.82 ppm
+   * - ss_cold
+     - −25.8°
+     - −1.86 ppm
+   * - ss_hot
+     - −29.0°
+     - −2.13 ppm
+   * - ff_cold
+     - −22.6°
+     - −1.60 ppm
+   * - ff_hot
+     - −25.3°
+     - −1.82 ppm
+
+The spread over the corners, 0.53 ppm, is what the amplifier adds to the
+disk's own tolerance and drift.
+
+Model
+-----
+
+``model/devglass_model.sv`` is a real-number SystemVerilog model of the IP for
+chip simulations, with the pins of the analog part (en, test, vlevel,
+test_pad, inp, inn, outp, outn, clk) and, for its own bench, a DM probe
+current. Its parameter file comes from ngspice runs of the transistors, with
+the drawn core extracted, at one corner (``benches/model/characterise.py``,
+the model bench). ``model/devglass_tt.par`` is the typical set.
+
+The amplifier is a DM two-port at the carrier: the input impedance Z11, the
+transresistance Z21 and the output terms Z12 and Z22, taken by AC at 61 MHz
+with the pads and the disk's 8 fF of feedthrough in place. Each is one pole or
+one zero, fitted so that the output, held over the model's step, has exactly
+that phasor at 61 MHz. At large signal, Z21 and Z11 are scaled and turned by
+complex describing functions, which the bench measures as the fundamentals of
+v(outp,outn) and v(inp,inn) for a 61 MHz DM input current of 2 to 170 µA with
+Rx across the outputs. At tt the transresistance falls to 0.61 of its linear
+value at 80 µA and turns by 20°, while the input impedance roughly doubles. The disk is an LC state rotated exactly by ω0 h on each step of
+256.148 ps (64 a cycle, a whole number of fs), loses exp(−π/Q) of its
+amplitude a cycle, and is driven by v(outp,outn) − v(inp,inn). The TEST path
+is a series RC fitted at 50.3 MHz, and the squarer switches at ±10 mV of DM
+output (its thresholds are not characterised).
+
+After en rises the model waits the bias settling that the transistors show
+after an en step (21 to 34 µs), then grows from the disk's thermal amplitude,
+√(2kT/Lx). ``BONDED = 0`` removes the disk, and ``START_AT_AMPLITUDE`` starts
+the disk at the model's operating amplitude with the clock valid at once, for
+counts. vlevel above 0.1 V is flagged, because the level shunts are not
+characterised.
+
+The model bench at each corner, from the sign-off run of 2026-12-23 (Q 130,000 unless
+said; the loopgain column is the transistors' AC figure, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Transresistance, model (kΩ)
+     - 38.21
+     - 42.07
+     - 44.52
+     - 31.63
+     - 33.42
+   * - Transresistance, transistors with the bench's pads (kΩ)
+     - 38.19
+     - 42.06
+     - 44.50
+     - 31.62
+     - 33.40
+   * - Loop gain, model (small signal)
+     - 2.10
+     - 2.34
+     - 2.39
+     - 1.74
+     - 1.79
+   * - Loop gain, loopgain bench
+     - 2.04
+     - 2.26
+     - 2.28
+     - 1.71
+     - 1.74
+   * - Loop phase, model
+     - −25.3°
+     - −25.8°
+     - −29.0°
+     - −22.6°
+     - −25.3°
+   * - Operating current, model, Q 100 (µA)
+     - 70.5
+     - 63.5
+     - 57.0
+     - 78.9
+     - 68.7
+   * - Operating current, transistors, Q 100 (µA)
+     - 67.6
+     - 61.1
+     - 54.2
+     - 77.3
+     - 66.5
+   * - τ (ms)
+     - 0.616
+     - 0.507
+     - 0.488
+     - 0.912
+     - 0.858
+   * - Start-up to 90 % amplitude (ms)
+     - 8.8
+     - 7.3
+     - 6.9
+     - 13.3
+     - 12.2
+   * - Bias settling after en (µs)
+     - 29.7
+     - 30.7
+     - 39.1
+     - 21.6
+     - 27.8
+   * - Input noise current at the operating point (pA/√Hz)
+     - 0.667
+     - 0.561
+     - 0.693
+     - 0.629
+     - 0.773
+   * - Phase-noise floor, estimate (dBc/Hz)
+     - −160.5
+     - −161.1
+     - −158.3
+     - −162.0
+     - −159.0
+   * - Count, 1024-cycle window, bonded
+     - 6246
+     - 6246
+     - 6246
+     - 6246
+     - 6246
+   * - Count, 1024-cycle window, TEST at 50.3 MHz
+     - 5151
+     - 5151
+     - 5151
+     - 5151
+     - 5151
+
+The model's small-signal loop gain is 2 to 5 % above the loopgain bench's.
+Its transresistance agrees within 0.05 %, so the difference lies in how the
+port terms Z11, Z12 and Z22 enter the loop; it has not been traced further.
+A higher loop gain gives a shorter τ, so the start-up times above lean short
+by a few per cent. The counts are within one count of f0 times the window
+(6246.4 and 5150.7).
+
+The transresistance agrees with the AC value within 0.05 % at every corner,
+which checks the fit, the step and the bench's own fundamental, not the
+transistors' large-signal behaviour. That is held by the operating current:
+with Q lowered to 100 in both, the model's oscillator settles within 2.0 to 5.2 % of
+the transistors'. The start-up time is the bias settling plus
+τ ln(0.9 A_op/A_seed), from τ = −2Lx/(Re Zamp + Rx) at small signal. It is
+an estimate, because the describing function's compression slows the last
+part of the growth. With the hand-written limit of
+``tests/cases/model_typical.par``, which compresses from a quarter of the
+operating amplitude, the growth took 8 % longer than the estimate
+(161 µs against 149 µs with Q lowered to 2000, a run of the model's
+testbench on 2026-12-23; ``test_growth_slowed_by_compression`` in
+``tests/test_model.py`` holds the ratio between 1.02 and 1.2). The phase-noise floor is 10 log(i_n²/A_op²): half
+of the amplifier's input noise current (the .noise figure at the operating
+point, extracted core) is phase noise against the carrier's power. It is an
+estimate as well, because ngspice has no periodic noise analysis.
+
+On the transistors, the 300-cycle drift from a 20 µA preset and the model's
+agree at ff_cold within 0.005 % (implied loop gain 1.741 against 1.736), and
+both show the same soft compression up to 30 µA (runs document, section
+"Linear edge at ff_cold").
+
+Production test
+---------------
+
+The tester reads the count logic on scan_out against its own 10 MHz clk_ref.
+The same sequence serves before and after bonding; only the source of clk
+changes.
+
+1. Power up with vlevel at vss and iref applied, raise en, and hold rst_n low
+   for a few clk_ref cycles. Release it; start is seen from the third rising
+   clk_ref edge after rst_n rises.
+2. Before bonding, raise test and drive test_pad with 0.4 V peak about 0 V at
+   50.3 MHz from 50 Ω. After bonding, keep test low and test_pad at the
+   tester's 50 Ω.
+3. Wait for the clock: 100 µs before bonding (the bias settles within 45 µs at
+   every corner), 20 ms after bonding (the model puts 90 % of the amplitude at
+   7 to 13 ms).
+4. Set win_short, then raise start after a falling clk_ref edge and lower it
+   one cycle later. Call E the first rising edge at which start is high and W
+   the window.
+5. Bit k of the count is on scan_out from rising edge E + W + 22 − k to the
+   next rising edge, so bit 15 is sampled at the falling edge after E + W + 7
+   and bit 0 after E + W + 22. done rises at E + W + 23.
+6. Raise the next start after done rises. A start raised during the
+   shift-out is ignored, except in its last two bits, where the start
+   synchroniser delivers it after done and it opens the next count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Window
+     - Expected count
+     - Pass
+   * - TEST, 50.3 MHz tone
+     - 16
+     - 80.48
+     - 80 or 81
+   * - TEST, 50.3 MHz tone
+     - 1024
+     - 5150.72
+     - 5150 or 5151
+   * - Bonded, disk at 61 MHz
+     - 16
+     - 97.6
+     - 97 or 98
+   * - Bonded, disk at 61 MHz
+     - 1024
+     - 6246.4
+     - 6246 or 6247, widened by the disk's own frequency tolerance
+   * - en low, or TEST low before bonding
+     - either
+     - 0
+     - 0
+
+One count in the 1024-cycle window is 160 ppm of frequency, so after bonding
+the tester's limit must add the disk's own tolerance. The amplifier's phase
+pulls the frequency by only −1.6 to −2.1 ppm (above). The 16-cycle TEST count
+is run on the transistors with the count logic at every corner, and the
+1024-cycle counts on the model.
+
+Plots
+-----
+
+Made by ``make plots`` on 2026-12-23 (``doc/plot_datasheet.py`` and
+``doc/plot_layout.py``), from runs of their own in ``build/plots/``:
+loopgain, rt_sweep and osc at the five corners on the extracted core, osc over
+8 mismatch seeds at tt (``crossings/devglass.toml``), and the model's growth
+at tt from ``model/devglass_tt.par``.
+
+.. figure:: loop_gain.png
+
+   Loop gain |T| cos φ and loop phase at 61 MHz over the corners (loopgain,
+   extracted core).
+
+.. figure:: transresistance.png
+
+   DM transresistance with the pads and the disk's feedthrough against
+   frequency (rt_sweep, extracted core).
+
+.. figure:: startup_envelope.png
+
+   The model's motional current after en rises at tt: bias settling, growth
+   from the thermal seed, and compression to the operating amplitude (model).
+
+.. figure:: duty.png
+
+   Clock duty at the operating amplitude over the corners and over 8 seeds
+   at tt (osc, extracted core).
+
+.. figure:: core_layout.png
+
+   The four drawn blocks of the core, from the GDS that ``make layout``
+   draws.

@@ -27,58 +27,62 @@ move little when the chip's logic bounces the shared supply.
 test_pad --[test_mux]--+--[feedback: Rf || shunt]--+------> [squarer] --> clk --> [count logic] --> scan_out
                        +--------[tia_core]---------+--[cmfb]                     clk_ref, start, win_short
 iref, en --> [bias_filter: stacked diodes, 40 pF to own rail] --> vbn, vbp, vbn_sq
+vdd --[amp_supply: 20 ohm, 48 pF]--> vdd_amp of tia_core, cmfb, bias_filter
 ```
 
 ## Results
 
 The four blocks of the core (tia_core, feedback, cmfb, bias_filter) are drawn in
 Magic, LVS-clean and DRC-clean, and every bench simulates their extracted
-netlists (capacitance only). The squarer and test mux are still schematics with
+netlists (capacitance only). The squarer, test mux and amp_supply are still schematics with
 wire estimates, and the routes between the drawn blocks are estimates in the
 upper SPICE level. The figures below come from `signoff run
-signoff/devglass.toml` over the five corners of the specification; each is the
+signoff/devglass.toml` of 2026-12-23 over the five corners of the specification; each is the
 worst over the corners (and over the 20 mismatch seeds where the row has them).
-"Extracted core" means the four drawn blocks are extracted and the squarer and
-test mux are schematics.
+"Extracted core" means the four drawn blocks are extracted and amp_supply, the
+squarer and the test mux are schematics.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
 | Loop gain at resonance, magnitude times cosine of phase | at least 1.3 | 1.71 | ff_cold | extracted core |
 | Loop gain with the motional branch removed, at zero phase | at most -6 dB | -17.2 dB | ss_cold | extracted core |
-| CMFB phase margin | at least 55° | 96.7° | ff_cold | extracted core |
-| DM loop phase margin | at least 45° | 74.0° | ss_hot | extracted core |
-| Supply rejection at 1 MHz, worst of 20 seeds at tt, ss_cold, ss_hot | at least 40 dB (stretch 52 dB) | 77.5 dB | ss_hot | extracted core |
+| CMFB phase margin | at least 55° | 97.0° | ff_cold | extracted core |
+| DM loop phase margin | at least 45° | 74.2° | ss_hot | extracted core |
+| Supply rejection at 1 MHz, worst of 20 seeds at tt, ss_cold, ss_hot | at least 40 dB (stretch 52 dB) | 76.5 dB | ss_hot | extracted core |
 | Input-referred noise current at 61 MHz (.noise estimate, tt) | at most 2.5 pA/√Hz | 0.67 pA/√Hz | tt | extracted core |
 | Envelope drift over 300 cycles from 20 µA, typical | at least 0 % | +0.79 % | tt | extracted core |
 | Envelope drift over 300 cycles from 20 µA, every corner | at least 0 % | +0.54 % | ff_cold | extracted core |
 | Clock duty cycle at the operating amplitude | 45 to 55 % | 52.7 % | ss_cold | extracted core |
 | Count in TEST mode, 16-cycle window, with its logic | at most 1 count | 0.52 | every corner | extracted core |
-| Power at 1.8 V and 27 C, TEST off | at most 6 mW | 3.00 mW | ss_cold | extracted core |
+| Power at 1.8 V and 27 C, TEST off | at most 6 mW | 2.99 mW | ss_cold | extracted core |
 | Bias and output CM settled to 1 % after the supply ramp | at most 100 µs | 44.9 µs | ss_hot | extracted core |
-| Model transresistance against the transistors | at most 10 % | not built yet | | model |
-| Count on the model, 1024-cycle window | at most 1 count | not built yet | | model |
-| Leeson phase-noise floor (stretch) | at most -130 dBc/Hz | not built yet | | model |
-| Logic bench and reset test | 0 failures | not built yet | | |
-| Flow setup and hold slack, routing violations | at least 0 ns, 0 | not built yet | | |
+| Model transresistance against the transistors | at most 10 % | 0.04 % | every corner | model, parameters from the extracted core |
+| Count on the model, 1024-cycle window | at most 1 count | 0.4 | every corner | model |
+| Leeson phase-noise floor (stretch, an estimate) | at most -130 dBc/Hz | -158.3 dBc/Hz | ss_hot | model |
+| Logic bench and reset test | 0 failures | 0 | no corner | RTL around the model |
+| Flow setup and hold slack, routing violations | at least 0 ns, 0 | 8.626 ns, 0.106 ns, 0 | slow and fast | routed count logic |
 
-The configuration also holds rows of our own. All are met at every corner but
-one, the clk period spread under supply bounce (below):
+The configuration also holds rows of our own, all met at every corner:
 
-- each psrr seed keeps at least 0.59 V between vdd and the output common mode, 0.20 V on the tail and 37 kΩ of transresistance;
-- the duty run has settled to within 0.01 %;
-- each filtered gate line keeps its 1 MHz ripple against its own rail at -54.6 dB per volt of supply or less;
+- each psrr seed keeps at least 0.56 V between vdd_amp, the loads' rail, and the output common mode, 0.19 V on the tail and 37 kΩ of transresistance;
+- the duty run has settled to within 0.013 %;
+- each filtered gate line keeps its 1 MHz ripple against its own rail at -54.6 dB per volt of supply or less (vbp against vdd_amp);
 - both start-up boosts have let go (gates under 11 mV) when the lines have settled;
+- the model's operating current is within 5.2 % of the transistors', and its 1024-cycle TEST count within 0.28 of 5150.7;
 - TEST on with no tone moves the DM output by under 0.02 mV and the amplifier's supply current by under 0.01 %;
 - with en low the IP draws at most 0.53 µA and clk stays below 0.1 mV;
 - the squarer keeps its duty within 46.0 to 52.2 % over 0.1 to 0.8 V of input and adds 8.8 fF to each output;
+- the clk period spread under the logic's supply bounce is 4.3 to 7.7 ps against our 10 ps, with a floor of 1.0 to 1.1 ps.
 - the test mux keeps inp and inn balanced within 0.001 fF with at most 2.4 kΩ of on-resistance.
 
 The bounce bench runs the whole oscillator at its operating current while a
-clock tree of four clkbuf_16 at 24 MHz bounces the shared supply by 26 to 46 mV
-through 1 Ω and 2 nH. The clk period spread is 5 to 9 ps at four corners and
-13.4 ps at ff_cold, against our limit of 10 ps, with a floor of 1 ps when the
-logic is idle. This row is on `signoff/pending`: the squarer no longer moves
-with the supply, and what is left comes from the amplifier.
+clock tree of four clkbuf_16 at 24 MHz bounces the shared supply by 21 to 40 mV
+through 1 Ω and 2 nH. The clk period spread is 4.3 to 7.7 ps (7.7 at ff_cold)
+against our limit of 10 ps, with a floor of 1.0 to 1.1 ps when the logic is idle. Two changes took
+it there from 13.4 ps at ff_cold: the squarer no longer moves with the supply,
+and the amplifier, its CMFB and its bias run from a local supply, amp_supply,
+fed through 20 Ω with about 48 pF of gate decap, so the logic's ringing no
+longer reaches the clipped outputs.
 
 The drawn core takes 0.0565 mm² (bias_filter 51,398 µm², of which 41,400 µm² is
 MIM, cmfb 3,425 µm², tia_core 1,291 µm², feedback 387 µm²). The drawn blocks
@@ -86,13 +90,18 @@ add 0.18 fF from outp to inp and 0.15 fF from outn to inn, beside the 1 fF a
 pair allowed for the routes between them. A picture of the drawn core is in
 `doc/core_layout.png`.
 
-At the operating amplitude the motional current settles at 56 µA (ss_hot) to
-78 µA (ff_cold). The frequency printed by osc reads 60.995 MHz at every corner,
+At the operating amplitude the motional current settles at 54 µA (ss_hot) to
+77 µA (ff_cold) (the model bench's run of the transistors, with Q lowered to 100). The frequency printed by osc reads 60.995 MHz at every corner,
 85 ppm low: that is the trapezoidal rule's own frequency warping at 200 steps a
 cycle, not the circuit.
 
+The datasheet, `doc/datasheet.rst`, has every row with its corner and source,
+the model's figures at each corner, the area, the frequency pulling and the
+tester's procedure.
+
 Parts not built yet, and figures not met yet, are listed in `signoff/pending`,
-which CI prints with every run. Only `SIGNOFF PASS` is signed off.
+which CI prints with every run; it holds none at present. Only `SIGNOFF PASS`
+is signed off.
 
 ## Getting started
 
@@ -117,8 +126,13 @@ synthesises it in Yosys, runs the unit tests in `tests/` with pytest, and then
 `signoff run` on every configuration in `signoff/`: `devglass.toml` for the
 rows of the whole IP, and `core.toml` for DRC, LVS and extraction of the drawn
 blocks with one row on each block alone. CI calls
-it from `.ci/run`, which installs what is missing first. `make check` on a clean clone took 2 min 50 s on 8
-cores, most of it the whole-circuit osc and testmode runs at five corners.
+it from `.ci/run`, which installs what is missing first. On 2026-12-23 the two
+`signoff run`s alone took 45 min 27 s on this machine's 8 cores (38 min of
+benches, 7 min of faults, 1 min for core.toml), over the 30 minutes that CI
+aims at. Most of it is the whole-circuit bounce, osc, testmode and startup runs
+at five corners (14,600 CPU-seconds of ngspice in all), and in that run the
+bounce benches started 21 minutes in, after the benches of the
+specification's own rows, and ended last.
 
 ## Make targets
 
@@ -127,27 +141,31 @@ cores, most of it the whole-circuit osc and testmode runs at five corners.
 | `make osc [CORNER=ss_cold] [VDD=1.7] [TEMP=0]` | envelope drift over 300 cycles from a 20 µA preset, clock duty cycle at the operating amplitude, frequency |
 | `make loopgain` | loop gain (magnitude times cosine of phase), magnitude, phase and transresistance at 61 MHz, and the disk branch's own X/Rx |
 | `make psrr` | supply-to-differential-output attenuation at 1 MHz for 20 mismatch seeds, with each seed's output CM, tail voltage and transresistance |
-| `make testmode` | the 16-cycle count in TEST mode on transistors, read from scan_out |
+| `make testmode` | the 16-cycle count in TEST mode on transistors, read from scan_out, then the model bench with the 1024-cycle counts on the model, bonded and in TEST mode |
+| `make logic` | the logic bench and reset test on the model, as `failures = N` |
+| `make flow` | the count logic through the OpenROAD flow: setup and hold slack after routing, routing and antenna violations |
+| `make model/devglass_tt.par` | the model's parameters characterised at tt, which the logic bench reads (committed) |
 | `make bounce` | clk period spread with the logic bouncing the shared supply, and the same run's spread with the logic idle |
 | `make crossings` | the blocks' short benches and osc at the crossings of the ranges, outside CI |
 | `make sweeps` | testmode over tone level and offset, osc over three presets at ff_hot and over the presets at ff_cold, outside CI |
 | `make netlist`, `make rtl`, `make layout` | the leaf netlists, the compiled count logic and the drawn core blocks in `build/` |
-| `make plots` | `doc/core_layout.png` from the drawn blocks, with KLayout's Python module |
+| `make plots` | the layout picture and the datasheet's plots in `doc/`, from runs of their own in `build/plots/` (loopgain, rt_sweep and osc at the five corners, osc over 8 seeds at tt, the model's growth at tt) |
 
 All bench targets take CORNER (tt, ss_cold, ss_hot, ff_cold, ff_hot), and VDD
-and TEMP. The 1024-cycle count on the
-model is not built yet.
+and TEMP.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: tia_core, feedback, cmfb, bias_filter, squarer, test_mux |
+| `xschem/` | leaf cells: tia_core, feedback, cmfb, bias_filter, amp_supply, squarer, test_mux |
 | `spice/` | upper levels devglass_amp and devglass, with the estimates of the routes between blocks |
 | `layout/` | Magic Tcl scripts that draw tia_core, feedback, cmfb and bias_filter |
 | `rtl/` | count logic and its d_cosim wrapper |
-| `benches/` | ngspice decks run by `signoff`; block benches of the core in `benches/core/`; fixtures and shared measurements in `benches/lib/` |
+| `model/` | the real-number SystemVerilog model and its parameters at tt |
+| `flow/` | the OpenROAD flow script, design configuration and constraints of the count logic |
+| `benches/` | ngspice decks run by `signoff`; block benches of the core in `benches/core/`; the model bench in `benches/model/`; the logic bench in `benches/logic/`; fixtures and shared measurements in `benches/lib/` |
 | `signoff/` | configuration, the locked limits copy and the pending list |
 | `tests/` | unit tests; decks we wrote are in `tests/cases/`, planted faults in `tests/faults/` |
 | `crossings/` | the configuration for the runs outside CI |
-| `doc/` | design review table, runs outside CI, design notes, the layout picture and its script |
+| `doc/` | datasheet, design review table, runs outside CI, design notes, and the plots with their scripts |
