@@ -123,7 +123,8 @@ Specification
 
 Each figure is the worst over the five corners of the specification (and over
 the 20 mismatch seeds where the row has them), from the sign-off run of 2026-12-23 (``signoff run
-signoff/devglass.toml``). "Extracted core" means that tia_core, feedback, cmfb
+signoff/devglass.toml``); ``.ci/run`` on a clean clone of commit c6c3a88
+gave the same figures, the vbp ripple row's included. "Extracted core" means that tia_core, feedback, cmfb
 and bias_filter are simulated from their extracted layouts (capacitance only),
 while amp_supply, the squarer and the test mux are schematics and the routes
 between blocks are the estimates of the upper SPICE level.

@@ -37,7 +37,7 @@ Magic, LVS-clean and DRC-clean, and every bench simulates their extracted
 netlists (capacitance only). The squarer, test mux and amp_supply are still schematics with
 wire estimates, and the routes between the drawn blocks are estimates in the
 upper SPICE level. The figures below come from `signoff run
-signoff/devglass.toml` of 2026-12-23 over the five corners of the specification; each is the
+signoff/devglass.toml` of 2026-12-23 (the CI run of c6c3a88 gave the same) over the five corners of the specification; each is the
 worst over the corners (and over the 20 mismatch seeds where the row has them).
 "Extracted core" means the four drawn blocks are extracted and amp_supply, the
 squarer and the test mux are schematics.
@@ -126,13 +126,12 @@ synthesises it in Yosys, runs the unit tests in `tests/` with pytest, and then
 `signoff run` on every configuration in `signoff/`: `devglass.toml` for the
 rows of the whole IP, and `core.toml` for DRC, LVS and extraction of the drawn
 blocks with one row on each block alone. CI calls
-it from `.ci/run`, which installs what is missing first. On 2026-12-23 the two
-`signoff run`s alone took 45 min 27 s on this machine's 8 cores (38 min of
-benches, 7 min of faults, 1 min for core.toml), over the 30 minutes that CI
-aims at. Most of it is the whole-circuit bounce, osc, testmode and startup runs
-at five corners (14,600 CPU-seconds of ngspice in all), and in that run the
-bounce benches started 21 minutes in, after the benches of the
-specification's own rows, and ended last.
+it from `.ci/run`, which installs what is missing first. On 2026-12-23
+`.ci/run` on a clean clone of commit c6c3a88, with an empty HOME, took 31 min
+6 s on this machine's 8 cores (24 min of benches and 6 min of faults in
+devglass.toml), just over the 30 minutes that CI aims at, and ended in SIGNOFF
+PASS for both configurations. Most of it is the whole-circuit bounce, osc,
+testmode and startup runs at five corners.
 
 ## Make targets
 
