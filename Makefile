@@ -99,9 +99,10 @@ plots: layout
 # README test command: unit tests, then every sign-off configuration
 check: netlist rtl layout unit signoff
 
+# Four workers: the two growth tests of the model take 16 to 18 s each
 unit: netlist rtl
-	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
-	python3 -m pytest -q tests
+	@python3 -c "import pytest, xdist" 2>/dev/null || python3 -m pip install -q pytest pytest-xdist
+	python3 -m pytest -q -n 4 tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist rtl layout

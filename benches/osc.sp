@@ -9,6 +9,9 @@ osc: whole oscillator on transistors, drift from a 20 uA preset, duty at the ope
 
 * gear loses more tank amplitude in 300 cycles than the drift signal itself
 .options method=trap
+* KLU: the sparse solver that suits the extracted core's matrix, a sixth
+* quicker here with the same figures (decks with .noise keep the default)
+.options klu
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -44,21 +47,22 @@ print freq_mhz out_min_v
 .include $ROOT/benches/lib/drift.sp
 
 * Duty at the operating amplitude. With Q at 100 and Rx unchanged the envelope
-* settles within the run at the amplitude where the loop gain falls to one.
+* settles within the run at the amplitude where the loop gain falls to one. The
+* preset of 60 uA is inside the 54 to 78 uA that the corners settle at.
 .control
-alterparam ipre=50u
+alterparam ipre=60u
 alterparam disk_q=100
 reset
-tran 81.96p 5u 0 81.96p
+tran 81.96p 3u 0 81.96p
 let motional = i(v.xdisk.vsense)
-meas tran op_early pp motional from=4.0u to=4.25u
-meas tran op_late pp motional from=4.75u to=5u
+meas tran op_early pp motional from=2.0u to=2.25u
+meas tran op_late pp motional from=2.75u to=3u
 let op_current_ua = 1e6*op_late/2
 let op_drift_pct = 100*(op_late/op_early - 1)
 print op_current_ua op_drift_pct
 let square = v(clk)
 let duty_level = 0.5*vecmax(v(vdd))
-let duty_from = 4.0u
+let duty_from = 2.0u
 let duty_cycles = 50
 set figure = duty_pct
 .include $ROOT/benches/lib/duty.sp

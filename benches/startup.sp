@@ -3,6 +3,9 @@ startup: supply ramp with en high, no preset
 .include $ROOT/benches/lib/disk.sp
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
+* KLU: the sparse solver that suits the extracted core's matrix, a sixth
+* quicker here with the same figures (decks with .noise keep the default)
+.options klu
 
 Vdd vdd 0 pwl(0 0 5u {vdd})
 Vss vss 0 0

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,6 +28,13 @@ LIMIT_AMPLITUDES = [2e-6, 10e-6, 20e-6, 30e-6, 45e-6, 60e-6, 80e-6, 110e-6, 170e
 # The model's squarer switches at +-10 mV of DM input. The transistor
 # squarer's own thresholds are not characterised.
 SQUARER_HYSTERESIS = 0.02
+
+# The decks, and then the model runs, are independent of each other: four at
+# a time, each ngspice or vvp on one thread, in files of their own. The
+# describing function runs as three decks of three amplitudes, so that none
+# takes longer than the operating-point run.
+WORKERS = 4
+LIMIT_PARTS = 3
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -76,7 +84,8 @@ def leeson_floor_dbc(noise_current, amplitude):
     return 10 * math.log10(noise_current ** 2 / amplitude ** 2)
 
 
-def run_spice(deck_name, work, substitutions):
+def run_spice(deck_name, work, substitutions, run_name=None):
+    """Run a deck of the bench in work, as run_name if given, and return its log."""
     text = (BENCH / deck_name).read_text()
     text = text.replace("$ROOT", str(ROOT))
     for key, value in substitutions.items():
@@ -84,7 +93,7 @@ def run_spice(deck_name, work, substitutions):
     title, body = text.split("\n", 1)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    deck = work / deck_name
+    deck = work / (run_name or deck_name)
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     log = work / (deck.stem + ".log")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
@@ -133,7 +142,17 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     # Transistors
-    ac = run_spice("ac.sp", work, {"$VDD": f"{vdd}"})
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        op_run = pool.submit(run_spice, "op.sp", work, {})
+        limit_runs = []
+        for part in range(LIMIT_PARTS):
+            amplitudes = " ".join(f"{amplitude:g}" for amplitude in LIMIT_AMPLITUDES[part::LIMIT_PARTS])
+            limit_runs.append(pool.submit(run_spice, "limit.sp", work, {"$AMPLITUDES": amplitudes},
+                                          f"limit_{part + 1}.sp"))
+        ac_run = pool.submit(run_spice, "ac.sp", work, {"$VDD": f"{vdd}"})
+        bias_run = pool.submit(run_spice, "bias.sp", work, {})
+        op, ac, bias = op_run.result(), ac_run.result(), bias_run.result()
+        limit_log = "".join(run.result() for run in limit_runs)
     values = {name: figure(ac, name) for name in
               ["z11_re", "z11_im", "z12_re", "z12_im", "z21_re", "z21_im", "z22_re", "z22_im",
                "tone_z21_re", "tone_z21_im", "tone_gain_re", "tone_gain_im",
@@ -142,16 +161,12 @@ def main():
                        complex(values["tone_z21_re"], values["tone_z21_im"]))
     values["test_re"] = test_admittance.real
     values["test_im"] = test_admittance.imag
-    amplitudes = " ".join(f"{amplitude:g}" for amplitude in LIMIT_AMPLITUDES)
-    limit_log = run_spice("limit.sp", work, {"$AMPLITUDES": amplitudes})
     points = limit_points(limit_log)
     if len(points) != len(LIMIT_AMPLITUDES):
         raise BenchError(f"{len(points)} describing-function points of {len(LIMIT_AMPLITUDES)}")
     limit = normalised_limit(points)
-    bias = run_spice("bias.sp", work, {})
     values["bias_settle"] = figure(bias, "settle_us") * 1e-6 - 1e-6
     values["hysteresis"] = SQUARER_HYSTERESIS
-    op = run_spice("op.sp", work, {})
     op_transistors = figure(op, "op_current")
     values["test_frequency"] = TONE_FREQUENCY
     values["temperature"] = temperature
@@ -161,24 +176,24 @@ def main():
 
     # Model
     common = {"PARAMETERS": f'"{parameters}"'}
-    rt_log = run_model(work, "rt", {**common, "MODE": '"rt"', "BONDED": 0})
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(run_model, work, "test_count", {**common, "MODE": '"count"', "BONDED": 0,
+                                                            "TEST": 1}),
+                pool.submit(run_model, work, "count", {**common, "MODE": '"count"'}),
+                pool.submit(run_model, work, "rt", {**common, "MODE": '"rt"', "BONDED": 0}),
+                pool.submit(run_model, work, "op", {**common, "MODE": '"envelope"', "Q": 100.0,
+                                                    "START_AMPLITUDE": 60e-6, "CYCLES": 400}),
+                pool.submit(run_model, work, "drift", {**common, "MODE": '"envelope"',
+                                                       "START_AMPLITUDE": 20e-6, "CYCLES": 300})]
+        test_log, count_log, rt_log, op_log, drift_log = (run.result() for run in runs)
+
     rt_model = complex(figure(rt_log, "rt_re"), figure(rt_log, "rt_im"))
     rt_transistors = complex(values["z21_re"], values["z21_im"])
     rt_error_pct = 100 * abs(abs(rt_model) - abs(rt_transistors)) / abs(rt_transistors)
-
-    op_log = run_model(work, "op", {**common, "MODE": '"envelope"', "Q": 100.0,
-                                    "START_AMPLITUDE": 60e-6, "CYCLES": 400})
     op_model = figure(op_log, "end_amplitude")
-
-    drift_log = run_model(work, "drift", {**common, "MODE": '"envelope"', "START_AMPLITUDE": 20e-6,
-                                          "CYCLES": 300})
     drift_pct = 100 * (figure(drift_log, "end_amplitude_exact") / figure(drift_log, "start_amplitude") - 1)
-
-    count_log = run_model(work, "count", {**common, "MODE": '"count"'})
     count = figure(count_log, "count")
     count_error = abs(count - F0 * LONG_WINDOW_S)
-
-    test_log = run_model(work, "test_count", {**common, "MODE": '"count"', "BONDED": 0, "TEST": 1})
     test_count = figure(test_log, "count")
     test_count_error = abs(test_count - TONE_FREQUENCY * LONG_WINDOW_S)
 

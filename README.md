@@ -108,7 +108,7 @@ is signed off.
 The project needs the tools of the machine image: ngspice 45, xschem and Magic
 with the SKY130 PDK under `$PDK_ROOT` (sky130A), netgen and KLayout (which
 signoff uses for LVS and DRC), Icarus Verilog 13, Yosys with read_slang,
-Python 3 with pytest, and `signoff`, the project's sign-off command. `signoff`
+Python 3 with pytest and pytest-xdist, and `signoff`, the project's sign-off command. `signoff`
 prints one verdict as its last line, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 
