@@ -261,7 +261,7 @@ own rows (``signoff/core.toml``: each block alone) are met as well.
      - at most 10 ps
      - 7.7 ps (4.3 to 7.7)
      - ff_cold
-   * - The same run's spread with the logic idle, the measurement's floor
+   * - The same bench's spread with the logic idle, the measurement's floor
      - at most 2 ps
      - 1.1 ps
      - ss_cold

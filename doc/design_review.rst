@@ -238,8 +238,8 @@ schematics. The cases below carry on the numbering.
        and bias now run from amp_supply, 20 Ω with about 48 pF of gate decap,
        and the spread is 4.3 to 7.7 ps over the corners.
      - ``bounce``: the whole oscillator at its operating current with a
-       clock tree on the shared rail, held at 10 ps or less, with the same
-       run's floor held at 2 ps or less.
+       clock tree on the shared rail, held at 10 ps or less, with the floor
+       of the same bench with the logic idle held at 2 ps or less.
    * - 18
      - The noise bench read the feedback resistors by instance name, which
        extraction renumbers, and psrr and testmode_dc probe the tail of

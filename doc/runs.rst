@@ -180,8 +180,9 @@ near the operating current, while a clock tree of four clkbuf_16, each driving
 1 pF at 24 MHz, draws from the same vdd node. That node sits behind 1 Ω and
 2 nH with 200 pF of decoupling, which gives 26 mV of bounce at ss_cold and 39
 to 46 mV at tt and the fast corners. The bench prints the peak-to-peak spread
-of the clk periods with the logic switching and with it idle. CI runs it at the
-five corners, with 60 periods after 20 of settling. The first two rows below
+of the clk periods with the logic switching, and a second run of the same deck
+with logic_level at 0 gives it with the logic idle. CI runs both at the five
+corners, with 60 periods after 20 of settling. The first two rows below
 took 120 periods, the last two the 60 of CI.
 
 .. list-table::
@@ -383,3 +384,85 @@ Magic extracts beside the MIM devices. The loop gain at ff_cold was 1.655 on the
 schematic in the first circuit's CI run and 1.655 with all four blocks
 extracted (``signoff sim signoff/devglass.toml loopgain --corner ff_cold``,
 before Rf was lengthened, 1.711 after), inside the budget of a 10 % drop.
+
+Time of the whole-circuit benches
+---------------------------------
+
+The whole-circuit benches simulate the extracted core, about 570 MOS
+instances with one for each drawn finger (298 in tia_core), and their steps are
+set by each bench's maximum step. In a 200 ns cut of the bounce deck at tt,
+ngspice spent two thirds of its time loading the devices (3,209 equations,
+2.9 Newton iterations a step). The runs below were made on 2026-12-23 at tt,
+with two to six other runs on the machine at the same time, so their times
+compare only within a row, except the model bench's first figure, which comes
+from the CI run of c6c3a88 with eight runs at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+     - Figures
+   * - osc deck of c6c3a88, default solver against KLU (``signoff sim``, two
+       side by side)
+     - 410 s
+     - 340 s
+     - drift 0.78941 % both, duty 50.702 against 50.697 %
+   * - bounce deck, 200 ns cut, default solver against KLU (ngspice alone,
+       two side by side)
+     - 64.7 s
+     - 49.6 s
+     - the same 10,076 points
+   * - osc with KLU and the duty run from 60 µA over 3 µs in place of 50 µA
+       over 5 µs
+     - 410 s
+     - 273 s
+     - drift 0.789413 %, duty 50.701 %, op 67.59 µA, settled to 0.018 %
+   * - model bench, decks and model runs one after another against four at
+       a time with the describing function in three decks
+     - 166 s
+     - 66 s
+     - the same limit lines in the parameter file; op error 4.306 against
+       4.308 %
+
+startup with KLU gave 34.823 µs and boost gates of 9.3 and 2.5 mV, as the CI
+run of c6c3a88 did to the digits printed, and power 2.986 mW. testmode with KLU
+and a maximum step of 100 ps (T/200 of the tone, as osc uses for the disk) in
+place of 50 ps counted 81 edges at tt, as before, in 175 s.
+
+The first clean-clone CI run with these changes (commit d4ab2c9) took 27 min
+42 s: 1,459 s for the spec check and 147 s for the faults, against 1,442 s
+and 344 s for c6c3a88. The model fault had gained 197 s, but the spec check
+had not gained at all. Its runs took 10,552 run-seconds: bounce 3,979 (ten
+runs of 406 to 455 s, which started 12 minutes in, after the benches of the
+specification's rows, so two of them ran after the other eight), osc 1,845,
+startup 1,771 and testmode 1,242. Two more changes followed:
+
+- startup without the disk's motional branch, its feedthrough kept. The
+  branch is open at DC and its oscillation grows with a time constant of
+  0.49 to 0.91 ms (the model bench's corners), so over the 150 µs run it only
+  rings at the supply ramp's kick, but that ringing held the step near 3 ns.
+  Without it: 34.970 µs at tt and 44.995 µs at ss_hot, against 34.823 and
+  44.900 µs with it, boost gates within 0.004 mV, and 11 s a run in place of
+  170 s.
+- bounce with five periods of settling in place of twenty, 1.1 µs in all:
+  5.4 and 7.7 ps at tt and ff_cold with the logic switching, 1.0 and 1.1 ps
+  idle, against 5.3 and 7.7 ps and 1.0 ps in the CI run of d4ab2c9, in 279 s
+  a pair of runs at tt.
+
+Tried and not kept:
+
+- ``.options bypass=1`` with KLU, which skips devices whose terminals have not
+  moved: the 200 ns cut of bounce took 34.0 s, osc 253 s and testmode 156 s,
+  but the bounce floor with the logic idle rose from 1.0 to 5.1 ps at tt, over
+  the floor row's 2 ps.
+- bounce at a 40 ps maximum step: the floor rose to 6.0 ps at tt.
+- Wider fingers. On a copy of osc's extracted netlist with every two or three
+  parallel fingers of tia_core merged into one of twice or three times the
+  width (126 instances in place of 298), osc took 221 s in place of 397 s.
+  The tail and the loads are unit fingers of the stacked bias diodes, so wider
+  fingers would fall in another of the kit's width bins and move the mirror
+  ratios (see the design note on the tail in triode from mismatched mirror
+  fingers). The hand-merged netlist also moved the operating current from
+  67.6 to 69.1 µA.

@@ -144,7 +144,7 @@ testmode and startup runs at five corners.
 | `make logic` | the logic bench and reset test on the model, as `failures = N` |
 | `make flow` | the count logic through the OpenROAD flow: setup and hold slack after routing, routing and antenna violations |
 | `make model/devglass_tt.par` | the model's parameters characterised at tt, which the logic bench reads (committed) |
-| `make bounce` | clk period spread with the logic bouncing the shared supply, and the same run's spread with the logic idle |
+| `make bounce` | clk period spread with the logic bouncing the shared supply, and in a run of its own the same bench's spread with the logic idle |
 | `make crossings` | the blocks' short benches and osc at the crossings of the ranges, outside CI |
 | `make sweeps` | testmode over tone level and offset, osc over three presets at ff_hot and over the presets at ff_cold, outside CI |
 | `make netlist`, `make rtl`, `make layout` | the leaf netlists, the compiled count logic and the drawn core blocks in `build/` |
