@@ -19,6 +19,6 @@ The whole-circuit benches (osc, testmode, startup, bounce) simulate the extracte
 - startup runs without the disk's motional branch, which is open at DC and only rang at the ramp's kick: settling within 0.4 % of the times with it, in 11 s in place of 170 s.
 - bounce settles for five periods in place of twenty before its 60: the same spreads within 0.1 ps at tt and ff_cold.
 
-With the first five changes alone the clean-clone run took 27 min 42 s: the model fault gained 197 s, but the spec check gained nothing, because bounce's ten runs started last and two of them ran after the other eight.
+With the first six changes alone the clean-clone run took 27 min 42 s: the model fault gained 197 s, but the spec check gained nothing, because bounce's ten runs started last and two of them ran after the other eight.
 
 Wider fingers, device bypass and a coarser bounce step were tried and not kept: the first moves the mirror ratios of the unit-finger bias, and the other two lift the bounce floor over its row.
