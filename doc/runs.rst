@@ -182,7 +182,7 @@ near the operating current, while a clock tree of four clkbuf_16, each driving
 to 46 mV at tt and the fast corners. The bench prints the peak-to-peak spread
 of the clk periods with the logic switching, and a second run of the same deck
 with logic_level at 0 gives it with the logic idle. CI runs both at the five
-corners, with 60 periods after 20 of settling. The first two rows below
+corners, with 60 periods after 5 of settling (20 in the runs of this section). The first two rows below
 took 120 periods, the last two the 60 of CI.
 
 .. list-table::
@@ -395,7 +395,10 @@ ngspice spent two thirds of its time loading the devices (3,209 equations,
 2.9 Newton iterations a step). The runs below were made on 2026-12-23 at tt,
 with two to six other runs on the machine at the same time, so their times
 compare only within a row, except the model bench's first figure, which comes
-from the CI run of c6c3a88 with eight runs at a time.
+from the CI run of c6c3a88 with eight runs at a time. The sections above ran
+the decks as they were before the changes below (startup with the disk's
+motional branch, bounce with 20 periods of settling, osc's duty run from 50 µA
+over 5 µs, testmode at 50 ps).
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +452,20 @@ startup 1,771 and testmode 1,242. Two more changes followed:
 - bounce with five periods of settling in place of twenty, 1.1 µs in all:
   5.4 and 7.7 ps at tt and ff_cold with the logic switching, 1.0 and 1.1 ps
   idle, against 5.3 and 7.7 ps and 1.0 ps in the CI run of d4ab2c9, in 279 s
-  a pair of runs at tt.
+  a pair of runs at tt. This one was not kept: the clean-clone CI run of
+  79704a7 failed the floor row at ss_hot with 2.01 ps (1.59 ps at ss_cold).
+  A run of the idle bench at ss_hot printing each period from the first
+  (``--at logic_level=0``, 78 periods) showed the period still lengthening
+  by 11 ps over the first 13 periods, then steady within 0.1 ps, so bounce
+  keeps its 20 periods of settling.
+
+The CI run of 79704a7 took 30 min 31 s, with the spec check at 1,565 s and
+the faults at 211 s. The machine ran slower than in the run of d4ab2c9: the
+same 200 ns cut of bounce took 57.9 s alone, against 49.6 s with two other
+runs beside it earlier that day, and osc took 469 to 529 s a corner against
+365 to 372 s. The work had fallen by startup's 1,700 run-seconds and a fifth
+of bounce's, but the ten bounce runs again started 12 minutes in, and the
+two that found no free core ran for six minutes after the other eight.
 
 Tried and not kept:
 

@@ -17,7 +17,8 @@ The whole-circuit benches (osc, testmode, startup, bounce) simulate the extracte
 - The model bench runs its decks, the describing function as three decks of three amplitudes, and then its model runs, four at a time.
 - The unit tests run on four workers.
 - startup runs without the disk's motional branch, which is open at DC and only rang at the ramp's kick: settling within 0.4 % of the times with it, in 11 s in place of 170 s.
-- bounce settles for five periods in place of twenty before its 60: the same spreads within 0.1 ps at tt and ff_cold.
+
+bounce with five periods of settling in place of twenty gave the same spreads within 0.1 ps at tt and ff_cold, but failed its floor row at ss_hot in CI (2.01 ps): at the slow corners the period is still moving for the first 13 periods. bounce keeps its 20.
 
 With the first six changes alone the clean-clone run took 27 min 42 s: the model fault gained 197 s, but the spec check gained nothing, because bounce's ten runs started last and two of them ran after the other eight.
 
