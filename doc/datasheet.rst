@@ -122,9 +122,11 @@ Specification
 -------------
 
 Each figure is the worst over the five corners of the specification (and over
-the 20 mismatch seeds where the row has them), from the sign-off run of 2026-12-23 (``signoff run
-signoff/devglass.toml``); ``.ci/run`` on a clean clone of commit c6c3a88
-gave the same figures, the vbp ripple row's included. "Extracted core" means that tia_core, feedback, cmfb
+the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean clone of commit 3a53ac2 on 2026-12-23. The
+sign-off run and the CI run of c6c3a88, with the benches as they were before
+the changes for CI time (runs document, section "Time of the whole-circuit
+benches"), gave the same figures within the last digit shown, except the
+settling time (44.9 µs) and the duty run's settling (0.013 %). "Extracted core" means that tia_core, feedback, cmfb
 and bias_filter are simulated from their extracted layouts (capacitance only),
 while amp_supply, the squarer and the test mux are schematics and the routes
 between blocks are the estimates of the upper SPICE level.
@@ -200,7 +202,7 @@ between blocks are the estimates of the upper SPICE level.
      - extracted core
    * - Bias and output CM settled to 1 % after the supply ramp
      - at most 100 µs
-     - 44.9 µs
+     - 45.0 µs
      - ss_hot
      - extracted core
    * - Model transresistance at 61 MHz against the transistors
@@ -243,11 +245,10 @@ Rows of our own
 ---------------
 
 Rows that the specification does not name but the design needs, all on the
-extracted core and all met, from the same run. The vbp ripple row's figure
-comes from ``signoff sim signoff/devglass.toml bias_lines`` at the five
-corners later that day, after its reference moved from vdd to vdd_amp, the
-rail that the vbp mirror sits on since amp_supply was added. The drawn core's
-own rows (``signoff/core.toml``: each block alone) are met as well.
+extracted core and all met, from the same run. The vbp ripple row reads
+against vdd_amp, the rail that the vbp mirror sits on since amp_supply was
+added. The drawn core's own rows (``signoff/core.toml``: each block alone)
+are met as well, in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +296,8 @@ own rows (``signoff/core.toml``: each block alone) are met as well.
      - tt, seed 10
    * - Amplitude change between two windows at the end of the duty run
      - ±1 %
-     - 0.013 %
-     - ss_cold
+     - 0.077 %
+     - ff_cold
    * - DM output shift from TEST off to TEST on, no tone
      - ±20 mV
      - 0.017 mV
@@ -446,7 +447,7 @@ the disk at the model's operating amplitude with the clock valid at once, for
 counts. vlevel above 0.1 V is flagged, because the level shunts are not
 characterised.
 
-The model bench at each corner, from the sign-off run of 2026-12-23 (Q 130,000 unless
+The model bench at each corner, from the CI run of 3a53ac2 (Q 130,000 unless
 said; the loopgain column is the transistors' AC figure, extracted core):
 
 .. list-table::
@@ -635,11 +636,14 @@ is run on the transistors with the count logic at every corner, and the
 Plots
 -----
 
-Made by ``make plots`` on 2026-12-23 (``doc/plot_datasheet.py`` and
+Made by ``make plots`` on 2026-12-23 at commit c6c3a88 (``doc/plot_datasheet.py`` and
 ``doc/plot_layout.py``), from runs of their own in ``build/plots/``:
 loopgain, rt_sweep and osc at the five corners on the extracted core, osc over
 8 mismatch seeds at tt (``crossings/devglass.toml``), and the model's growth
-at tt from ``model/devglass_tt.par``.
+at tt from ``model/devglass_tt.par``. The duty plot's osc runs are the duty
+run as it was then, from 50 µA over 5 µs; osc now starts it at 60 µA and runs
+3 µs, which moved the duty by under 0.01 points at tt and at ss_cold, its
+worst corner. The plots were not made again.
 
 .. figure:: loop_gain.png
 

@@ -467,6 +467,16 @@ runs beside it earlier that day, and osc took 469 to 529 s a corner against
 of bounce's, but the ten bounce runs again started 12 minutes in, and the
 two that found no free core ran for six minutes after the other eight.
 
+With bounce back at 20 periods of settling, the clean-clone CI run of
+3a53ac2 passed in 29 min 57 s: 1,500 s of spec check and 216 s of faults in
+devglass.toml, with osc at 472 to 501 s a corner, so the machine was still
+at the slower pace. Its figures equal those of the CI run of c6c3a88 within
+the digits that the datasheet shows, except startup (44.995 against
+44.898 µs at ss_hot) and the duty run's settling (0.077 % at ff_cold against
+0.013 % at ss_cold). The end of the spec check is still two bounce runs
+alone for about six minutes; the ten bounce runs start after the benches of
+the specification's rows, and there are eight cores.
+
 Tried and not kept:
 
 - ``.options bypass=1`` with KLU, which skips devices whose terminals have not

@@ -36,8 +36,8 @@ The four blocks of the core (tia_core, feedback, cmfb, bias_filter) are drawn in
 Magic, LVS-clean and DRC-clean, and every bench simulates their extracted
 netlists (capacitance only). The squarer, test mux and amp_supply are still schematics with
 wire estimates, and the routes between the drawn blocks are estimates in the
-upper SPICE level. The figures below come from `signoff run
-signoff/devglass.toml` of 2026-12-23 (the CI run of c6c3a88 gave the same) over the five corners of the specification; each is the
+upper SPICE level. The figures below come from `.ci/run` on a clean clone of commit 3a53ac2
+on 2026-12-23, over the five corners of the specification; each is the
 worst over the corners (and over the 20 mismatch seeds where the row has them).
 "Extracted core" means the four drawn blocks are extracted and amp_supply, the
 squarer and the test mux are schematics.
@@ -55,7 +55,7 @@ squarer and the test mux are schematics.
 | Clock duty cycle at the operating amplitude | 45 to 55 % | 52.7 % | ss_cold | extracted core |
 | Count in TEST mode, 16-cycle window, with its logic | at most 1 count | 0.52 | every corner | extracted core |
 | Power at 1.8 V and 27 C, TEST off | at most 6 mW | 2.99 mW | ss_cold | extracted core |
-| Bias and output CM settled to 1 % after the supply ramp | at most 100 µs | 44.9 µs | ss_hot | extracted core |
+| Bias and output CM settled to 1 % after the supply ramp | at most 100 µs | 45.0 µs | ss_hot | extracted core |
 | Model transresistance against the transistors | at most 10 % | 0.04 % | every corner | model, parameters from the extracted core |
 | Count on the model, 1024-cycle window | at most 1 count | 0.4 | every corner | model |
 | Leeson phase-noise floor (stretch, an estimate) | at most -130 dBc/Hz | -158.3 dBc/Hz | ss_hot | model |
@@ -65,7 +65,7 @@ squarer and the test mux are schematics.
 The configuration also holds rows of our own, all met at every corner:
 
 - each psrr seed keeps at least 0.56 V between vdd_amp, the loads' rail, and the output common mode, 0.19 V on the tail and 37 kΩ of transresistance;
-- the duty run has settled to within 0.013 %;
+- the duty run has settled to within 0.077 %;
 - each filtered gate line keeps its 1 MHz ripple against its own rail at -54.6 dB per volt of supply or less (vbp against vdd_amp);
 - both start-up boosts have let go (gates under 11 mV) when the lines have settled;
 - the model's operating current is within 5.2 % of the transistors', and its 1024-cycle TEST count within 0.28 of 5150.7;
@@ -127,11 +127,15 @@ synthesises it in Yosys, runs the unit tests in `tests/` with pytest, and then
 rows of the whole IP, and `core.toml` for DRC, LVS and extraction of the drawn
 blocks with one row on each block alone. CI calls
 it from `.ci/run`, which installs what is missing first. On 2026-12-23
-`.ci/run` on a clean clone of commit c6c3a88, with an empty HOME, took 31 min
-6 s on this machine's 8 cores (24 min of benches and 6 min of faults in
-devglass.toml), just over the 30 minutes that CI aims at, and ended in SIGNOFF
-PASS for both configurations. Most of it is the whole-circuit bounce, osc,
-testmode and startup runs at five corners.
+`.ci/run` on a clean clone of commit 3a53ac2, with an empty HOME, took 29 min
+57 s on this machine's 8 cores (1,500 s of benches and 216 s of faults in
+devglass.toml) and ended in SIGNOFF PASS for both configurations. That is
+under the 30 minutes that CI aims at by only 3 s: the machine ran about 30 %
+slower in that run than earlier the same day, when a clean-clone run
+with more work took 27 min 42 s. Most of the time is the whole-circuit osc,
+testmode and bounce runs at five corners; the runs document, section "Time
+of the whole-circuit benches", has the changes that brought it down from
+31 min 6 s and those tried and not kept.
 
 ## Make targets
 

@@ -23,3 +23,7 @@ bounce with five periods of settling in place of twenty gave the same spreads wi
 With the first six changes alone the clean-clone run took 27 min 42 s: the model fault gained 197 s, but the spec check gained nothing, because bounce's ten runs started last and two of them ran after the other eight.
 
 Wider fingers, device bypass and a coarser bounce step were tried and not kept: the first moves the mirror ratios of the unit-finger bias, and the other two lift the bounce floor over its row.
+
+## Result
+
+The clean-clone run of 3a53ac2 passed in 29 min 57 s, with the machine about 30 % slower than in the 27 min 42 s run earlier that day. The margin is 3 s, so a slower machine still goes over. What is left is mostly the locked osc and testmode runs and bounce's ten runs on eight cores.
