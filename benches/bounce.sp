@@ -7,9 +7,7 @@ bounce: clk period spread with the supply shared by switching logic
 .include $ROOT/benches/lib/clkload.sp
 .include $ROOT/benches/lib/tester.sp
 .options method=trap
-* KLU: the sparse solver that suits the extracted core's matrix, a sixth
-* quicker here with the same figures (decks with .noise keep the default)
-.options klu
+.include $ROOT/benches/lib/klu.sp
 
 * Chip rail behind its bond wire and grid, with on-chip decoupling
 Vsupply supply 0 {vdd}

@@ -9,9 +9,7 @@ osc: whole oscillator on transistors, drift from a 20 uA preset, duty at the ope
 
 * gear loses more tank amplitude in 300 cycles than the drift signal itself
 .options method=trap
-* KLU: the sparse solver that suits the extracted core's matrix, a sixth
-* quicker here with the same figures (decks with .noise keep the default)
-.options klu
+.include $ROOT/benches/lib/klu.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

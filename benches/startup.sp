@@ -11,10 +11,10 @@ Xamp vdd vss iref vdd vlevel inp inn outp outn vbn_sq devglass_amp
 Xpads outp outn inp inn vss pads
 * The disk's feedthrough without its motional branch. The branch is open at
 * DC, and the oscillation in it grows with a time constant of 0.49 to 0.91 ms
-* (the model bench's corners), so over this run it stays at the ramp's kick. With the branch the settling
-* times were 0.4 % (tt) and 0.2 % (ss_hot) shorter and the boost gates the
-* same, but its ringing held the step near 3 ns and took 95 % of the run. The
-* oscillator's own start-up is the model's.
+* (the model bench's corners), so over this run it stays at the ramp's kick.
+* With the branch the settling times were 0.4 % (tt) and 0.2 % (ss_hot)
+* shorter and the boost gates the same, but its ringing held the step near
+* 3 ns and took 95 % of the run. The oscillator's own start-up is the model's.
 C3p outp inp 8f
 C3n outn inn 8f
 

@@ -5,9 +5,7 @@ testmode: count test in TEST mode on transistors, 16-cycle window
 .include $ROOT/benches/lib/iref.sp
 .include $ROOT/benches/lib/tester.sp
 .include $ROOT/benches/lib/count_logic.sp
-* KLU: the sparse solver that suits the extracted core's matrix, a sixth
-* quicker here with the same figures (decks with .noise keep the default)
-.options klu
+.include $ROOT/benches/lib/klu.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -7,9 +7,7 @@ model limit: fundamentals of v(outp,outn) and v(inp,inn) against the amplitude o
 .include $ROOT/benches/lib/tester.sp
 
 .options method=trap
-* KLU: the sparse solver that suits the extracted core's matrix, a sixth
-* quicker here with the same figures (decks with .noise keep the default)
-.options klu
+.include $ROOT/benches/lib/klu.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

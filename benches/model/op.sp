@@ -8,9 +8,7 @@ model op: the transistors' own operating motional current
 .include $ROOT/benches/lib/tester.sp
 
 .options method=trap
-* KLU: the sparse solver that suits the extracted core's matrix, a sixth
-* quicker here with the same figures (decks with .noise keep the default)
-.options klu
+.include $ROOT/benches/lib/klu.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -10,7 +10,7 @@ The whole-circuit benches (osc, testmode, startup, bounce) simulate the extracte
 
 ## Fix
 
-- KLU in the decks with long transients (osc, bounce, testmode, startup, power and the model's limit and op decks): the same figures, a sixth to a quarter less time.
+- KLU in the decks with long transients (osc, bounce, testmode, power and the model's limit and op decks): the same figures, a sixth to a quarter less time.
 - testmode steps at most T/200 of the tone, as osc does for the disk: the same count.
 - osc's duty run starts from 60 uA, inside the 54 to 78 uA of the corners, and runs 3 us in place of 5 us; the settled row still reads 0.018 % at tt.
 - The bounce floor is its own run of the same deck with the logic idle (the floor row sets `logic_level = 0`), so the two transients run side by side.
