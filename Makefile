@@ -104,10 +104,20 @@ unit: netlist rtl
 	@python3 -c "import pytest, xdist" 2>/dev/null || python3 -m pip install -q pytest pytest-xdist
 	python3 -m pytest -q -n 4 tests
 
+# The other configurations run beside the whole IP's, on the cores that its
+# first extraction leaves idle; each writes a log, printed once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: netlist rtl layout
 	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending || echo "  none"
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=(); \
+	for config in $(OTHER_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -47,14 +47,13 @@ Xload vdd vss clk clkload
 .param ipre=70u
 .save v(clk) v(vdd) v(supply)
 
-* 60 periods after 20 of settling from the preset. With five, the idle
-* spread read 2.01 ps at ss_hot, where the period still moves over the first
-* 13 periods.
+* 60 periods after 12 of settling from the preset. At ss_hot the idle spread
+* read 0.14 ps from period 12 and 0.08 ps from period 20.
 .control
-let spread_from = 20/61e6
+let spread_from = 12/61e6
 let spread_cycles = 60
 
-tran 20p 1.35u 0 20p
+tran 20p 1.22u 0 20p
 let square = v(clk)
 let spread_level = 0.5*v(supply)[0]
 meas tran bounce_min min v(vdd) from=$&spread_from

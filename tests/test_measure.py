@@ -17,6 +17,7 @@ LIB = ROOT / "benches" / "lib"
     ("duty_missing.sp", "duty_pct"),
     ("spread_short.sp", "spread_ps"),
     ("spread_missing.sp", "spread_ps"),
+    ("spread_glitch.sp", "spread_ps"),
 ])
 def test_measurement_fails_on_bad_input(spice, case, figure):
     run = spice.run(case)
@@ -65,6 +66,11 @@ def test_duty_of_known_pulses(spice, case, duty):
 def test_period_spread_of_known_edges(spice, case):
     # every other rising edge is 10 ps off its grid, the falling edges are not
     assert spice.run(case).figure("spread_ps") == pytest.approx(20.0, abs=0.05)
+
+
+def test_period_spread_keeps_full_precision_after_a_microsecond(spice):
+    # meas alone rounds these edges to 1 ps, which reads 0 or 1 ps, never 0.2
+    assert spice.run("spread_late.sp").figure("spread_ps") == pytest.approx(0.2, abs=0.005)
 
 
 # Two injections

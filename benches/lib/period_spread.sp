@@ -8,7 +8,18 @@ if ps_count < 10
   quit 1
 end
 
-* Each crossing is interpolated by meas, which keeps full precision
+* The rising crossing inside every step, each step taken as a straight line,
+* in full precision
+let ps_last = ps_count - 1
+let ps_t0 = time[0,ps_last-1]
+let ps_t1 = time[1,ps_last]
+let ps_x0 = square[0,ps_last-1]
+let ps_x1 = square[1,ps_last]
+let ps_rising = (ps_x0 lt spread_level) and (ps_x1 ge spread_level)
+let ps_cross = ps_t0 + (spread_level - ps_x0)*(ps_t1 - ps_t0)/(ps_x1 - ps_x0 + 1 - ps_rising)
+
+* meas counts the edges, but its result passes through text with six digits,
+* which is 1 ps at 1 us. The one rising step within 1 ns of it gives the edge.
 let ps_edges = vector(spread_cycles + 1)
 let ps_index = 0
 while ps_index <= spread_cycles
@@ -21,7 +32,13 @@ while ps_index <= spread_cycles
     echo "Error: fewer than $&ps_rise rising edges after $&spread_from s"
     quit 1
   end
-  let ps_edges[ps_index] = ps_edge
+  let ps_near = ps_rising and (abs(ps_cross - ps_edge) lt 1n)
+  let ps_hits = mean(ps_near)*length(ps_near)
+  if abs(ps_hits - 1) > 0.5
+    echo "Error: $&ps_hits rising steps within 1 ns of edge $&ps_rise"
+    quit 1
+  end
+  let ps_edges[ps_index] = mean(ps_near*ps_cross)*length(ps_near)
   let ps_index = ps_index + 1
 end
 

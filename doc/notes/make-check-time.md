@@ -18,7 +18,9 @@ The whole-circuit benches (osc, testmode, startup, bounce) simulate the extracte
 - The unit tests run on four workers.
 - startup runs without the disk's motional branch, which is open at DC and only rang at the ramp's kick: settling within 0.4 % of the times with it, in 11 s in place of 170 s.
 
-bounce with five periods of settling in place of twenty gave the same spreads within 0.1 ps at tt and ff_cold, but failed its floor row at ss_hot in CI (2.01 ps): at the slow corners the period is still moving for the first 13 periods. bounce keeps its 20.
+bounce with five periods of settling in place of twenty gave the same spreads within 0.1 ps at tt and ff_cold, but failed its floor row at ss_hot in CI (2.01 ps): at the slow corners the period is still moving for the first 13 periods. Later the floor turned out to be set by meas's six digits (the note on the period spread floor). Measured in full precision, 12 periods of settling gave the same idle spread as 20 at tt (0.70 ps) and 0.14 against 0.08 ps at ss_hot, so bounce now settles for 12 periods, 1.22 µs in all.
+
+The sign-off configurations now run side by side: core.toml's minute of DRC, LVS and extraction shares the cores with the start of devglass.toml.
 
 With the first six changes alone the clean-clone run took 27 min 42 s: the model fault gained 197 s, but the spec check gained nothing, because bounce's ten runs started last and two of them ran after the other eight.
 
