@@ -122,7 +122,9 @@ Specification
 -------------
 
 Each figure is the worst over the five corners of the specification (and over
-the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean clone of commit 3a53ac2 on 2026-12-23. The
+the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean clone of commit 1b2d096 on 2026-12-23. Its
+figures equal those of the CI run of 3a53ac2 except the two bounce rows,
+whose period spread is now measured in full precision. The
 sign-off run and the CI run of c6c3a88, with the benches as they were before
 the changes for CI time (runs document, section "Time of the whole-circuit
 benches"), gave the same figures within the last digit shown, except the
@@ -260,11 +262,11 @@ are met as well, in the same CI run.
      - Worst at
    * - clk period spread, peak-to-peak, with the logic bouncing the shared supply
      - at most 10 ps
-     - 7.7 ps (4.3 to 7.7)
+     - 7.6 ps (4.4 to 7.6)
      - ff_cold
    * - The same bench's spread with the logic idle, the measurement's floor
      - at most 2 ps
-     - 1.1 ps
+     - 1.15 ps (0.14 to 1.15)
      - ss_cold
    * - vbn boost follower gate after start-up
      - at most 0.1 V

@@ -236,7 +236,7 @@ schematics. The cases below carry on the numbering.
        That left 13.4 ps at ff_cold on the extracted core, carried by the
        amplifier's outputs clipping at a rail that rang. The amplifier, CMFB
        and bias now run from amp_supply, 20 Ω with about 48 pF of gate decap,
-       and the spread is 4.3 to 7.7 ps over the corners.
+       and the spread is 4.4 to 7.6 ps over the corners.
      - ``bounce``: the whole oscillator at its operating current with a
        clock tree on the shared rail, held at 10 ps or less, with the floor
        of the same bench with the logic idle held at 2 ps or less.

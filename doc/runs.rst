@@ -182,7 +182,7 @@ near the operating current, while a clock tree of four clkbuf_16, each driving
 to 46 mV at tt and the fast corners. The bench prints the peak-to-peak spread
 of the clk periods with the logic switching, and a second run of the same deck
 with logic_level at 0 gives it with the logic idle. CI runs both at the five
-corners, with 60 periods after 5 of settling (20 in the runs of this section). The first two rows below
+corners, with 60 periods after 12 of settling (20 in the runs of this section). The first two rows below
 took 120 periods, the last two the 60 of CI.
 
 .. list-table::
@@ -219,7 +219,11 @@ took 120 periods, the last two the 60 of CI.
      - 7.7 ps
      - 4.3 ps
 
-The floor with the logic idle was 1 to 1.2 ps in every run. With the first
+The floor with the logic idle was 1 to 1.2 ps in every run. That was the
+rounding of each edge to the six digits that meas keeps, 1 ps after 1 µs (see
+the design note on the period spread floor). Measured in full precision, the
+CI run of 1b2d096 reads 0.14 ps at ss_hot to 1.15 ps at ss_cold idle, and 4.4
+to 7.6 ps with the logic switching. With the first
 squarer at ss_cold, moving only the squarer and its load onto an ideal supply
 gave 7 ps, and moving only the amplifier gave 18 ps, so the squarer set the
 spread. The DM zero crossings of the outputs themselves spread by 6.9 ps in
@@ -476,6 +480,22 @@ the digits that the datasheet shows, except startup (44.995 against
 0.013 % at ss_cold). The end of the spec check is still two bounce runs
 alone for about six minutes; the ten bounce runs start after the benches of
 the specification's rows, and there are eight cores.
+
+Two more changes came with the full-precision period spread. bounce settles
+for 12 periods in place of 20, 1.22 µs in all: with the logic idle, runs at
+tt and ss_cold read the same spread from period 12, 15 and 20 (0.698 and
+1.149 ps), and ss_hot read 0.136, 0.089 and 0.080 ps (``signoff sim
+signoff/devglass.toml bounce --corner tt``, then ss_cold and ss_hot, at
+``--at logic_level=0``, on a copy that printed all three). And ``make
+signoff`` runs core.toml beside devglass.toml. The clean-clone CI run of
+1b2d096 passed in 21 min 44 s: 1,085 s of spec check and 184 s of faults in
+devglass.toml, core.toml in about a minute beside it. The machine was much
+faster than in the run of 3a53ac2 (osc 301 to 328 s a corner against 472 to
+501 s), so most of the gain is its pace. In that run the spec check's
+transistor runs (the model bench aside) took 6,665 run-seconds: bounce 2,895
+(ten runs of 262 to 321 s, the first starting at 472 s and the last two at
+793 and 799 s), osc 1,575, testmode 1,075 and power 347. The spec check
+ended at 1,085 s with the last two bounce runs.
 
 Tried and not kept:
 

@@ -36,7 +36,7 @@ The four blocks of the core (tia_core, feedback, cmfb, bias_filter) are drawn in
 Magic, LVS-clean and DRC-clean, and every bench simulates their extracted
 netlists (capacitance only). The squarer, test mux and amp_supply are still schematics with
 wire estimates, and the routes between the drawn blocks are estimates in the
-upper SPICE level. The figures below come from `.ci/run` on a clean clone of commit 3a53ac2
+upper SPICE level. The figures below come from `.ci/run` on a clean clone of commit 1b2d096
 on 2026-12-23, over the five corners of the specification; each is the
 worst over the corners (and over the 20 mismatch seeds where the row has them).
 "Extracted core" means the four drawn blocks are extracted and amp_supply, the
@@ -72,13 +72,13 @@ The configuration also holds rows of our own, all met at every corner:
 - TEST on with no tone moves the DM output by under 0.02 mV and the amplifier's supply current by under 0.01 %;
 - with en low the IP draws at most 0.53 µA and clk stays below 0.1 mV;
 - the squarer keeps its duty within 46.0 to 52.2 % over 0.1 to 0.8 V of input and adds 8.8 fF to each output;
-- the clk period spread under the logic's supply bounce is 4.3 to 7.7 ps against our 10 ps, with a floor of 1.0 to 1.1 ps.
+- the clk period spread under the logic's supply bounce is 4.4 to 7.6 ps against our 10 ps, with a floor of 0.14 to 1.15 ps.
 - the test mux keeps inp and inn balanced within 0.001 fF with at most 2.4 kΩ of on-resistance.
 
 The bounce bench runs the whole oscillator at its operating current while a
 clock tree of four clkbuf_16 at 24 MHz bounces the shared supply by 21 to 40 mV
-through 1 Ω and 2 nH. The clk period spread is 4.3 to 7.7 ps (7.7 at ff_cold)
-against our limit of 10 ps, with a floor of 1.0 to 1.1 ps when the logic is idle. Two changes took
+through 1 Ω and 2 nH. The clk period spread is 4.4 to 7.6 ps (7.6 at ff_cold)
+against our limit of 10 ps, with a floor of 0.14 to 1.15 ps (1.15 at ss_cold) when the logic is idle. Two changes took
 it there from 13.4 ps at ff_cold: the squarer no longer moves with the supply,
 and the amplifier, its CMFB and its bias run from a local supply, amp_supply,
 fed through 20 Ω with about 48 pF of gate decap, so the logic's ringing no
@@ -123,19 +123,19 @@ make check
 `make check` netlists the xschem leaves into `build/`, draws the four core
 blocks with Magic into `build/layout/`, compiles the count logic for Icarus and
 synthesises it in Yosys, runs the unit tests in `tests/` with pytest, and then
-`signoff run` on every configuration in `signoff/`: `devglass.toml` for the
-rows of the whole IP, and `core.toml` for DRC, LVS and extraction of the drawn
-blocks with one row on each block alone. CI calls
+`signoff run` on every configuration in `signoff/`, side by side: `devglass.toml` for the
+rows of the whole IP, whose output streams, and `core.toml` for DRC, LVS and
+extraction of the drawn blocks with one row on each block alone, whose log
+(`build/logs/core.log`) is printed once both have ended. CI calls
 it from `.ci/run`, which installs what is missing first. On 2026-12-23
-`.ci/run` on a clean clone of commit 3a53ac2, with an empty HOME, took 29 min
-57 s on this machine's 8 cores (1,500 s of benches and 216 s of faults in
-devglass.toml) and ended in SIGNOFF PASS for both configurations. That is
-under the 30 minutes that CI aims at by only 3 s: the machine ran about 30 %
-slower in that run than earlier the same day, when a clean-clone run
-with more work took 27 min 42 s. Most of the time is the whole-circuit osc,
-testmode and bounce runs at five corners; the runs document, section "Time
-of the whole-circuit benches", has the changes that brought it down from
-31 min 6 s and those tried and not kept.
+`.ci/run` on a clean clone of commit 1b2d096, with an empty HOME, took 21 min
+44 s on this machine's 8 cores (1,085 s of benches and 184 s of faults in
+devglass.toml) and ended in SIGNOFF PASS for both configurations. The
+machine's pace varies: osc took 301 to 328 s a corner in that run, against
+472 to 501 s in the earlier run of 3a53ac2, which took 29 min 57 s.
+Most of the time is the whole-circuit osc, testmode and bounce runs at five
+corners; the runs document, section "Time of the whole-circuit benches", has
+the changes that brought it down from 31 min 6 s and those tried and not kept.
 
 ## Make targets
 

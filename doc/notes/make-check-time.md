@@ -29,3 +29,5 @@ Wider fingers, device bypass and a coarser bounce step were tried and not kept: 
 ## Result
 
 The clean-clone run of 3a53ac2 passed in 29 min 57 s, with the machine about 30 % slower than in the 27 min 42 s run earlier that day. The margin is 3 s, so a slower machine still goes over. What is left is mostly the locked osc and testmode runs and bounce's ten runs on eight cores.
+
+The clean-clone run of 1b2d096, with the two changes above, passed in 21 min 44 s (1,085 s of spec check, 184 s of faults). The machine ran much faster in that run (osc 301 to 328 s a corner against 472 to 501 s in the run of 3a53ac2), so most of the gain is its pace, and the time of this work at the slower pace was not measured. bounce's ten runs still start last and end the spec check.
