@@ -122,9 +122,13 @@ Specification
 -------------
 
 Each figure is the worst over the five corners of the specification (and over
-the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean clone of commit 1b2d096 on 2026-12-23. Its
-figures equal those of the CI run of 3a53ac2 except the two bounce rows,
-whose period spread is now measured in full precision. The
+the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean clone of commit 1b2d096 on 2026-12-23. The
+two bounce rows changed from the CI run of 3a53ac2, because their period
+spread is now measured in full precision. Every row of the two tables below was
+compared with the report of the CI run of ff2b317, which has the same code
+and the same figures where the two were compared: all agree to the digits
+shown, and the duty cycle, which read 52.74 % here since the run of c6c3a88,
+is 52.73 %. The
 sign-off run and the CI run of c6c3a88, with the benches as they were before
 the changes for CI time (runs document, section "Time of the whole-circuit
 benches"), gave the same figures within the last digit shown, except the
@@ -189,8 +193,8 @@ between blocks are the estimates of the upper SPICE level.
      - extracted core
    * - Clock duty cycle, whole circuit
      - 45 to 55 %
-     - 49.54 to 52.74 %
-     - ss_cold (52.74)
+     - 49.54 to 52.73 %
+     - ss_cold (52.73)
      - extracted core
    * - Count in TEST mode, 16-cycle window, whole circuit with its logic
      - at most 1 count
