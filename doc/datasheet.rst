@@ -550,11 +550,13 @@ said; the loopgain column is the transistors' AC figure, extracted core):
      - 5151
      - 5151
 
-The model's small-signal loop gain is 2 to 5 % above the loopgain bench's.
-Its transresistance agrees within 0.05 %, so the difference lies in how the
-port terms Z11, Z12 and Z22 enter the loop; it has not been traced further.
-A higher loop gain gives a shorter τ, so the start-up times above lean short
-by a few per cent. The counts are within one count of f0 times the window
+The model's loop gain and loop phase are those of the loop that the loopgain
+bench breaks, T = (Z21 − Z11)/(Rx + Z22 − Z12), and the model bench runs that
+bench's deck on the transistors and holds the two within 2 %. Re(Zamp)/Rx,
+with Zamp = Z21 − Z11 − Z22 + Z12, reads 2 to 5 % higher, because it leaves
+out the output port's load on the branch. The two are tied by
+T − 1 = (Zamp − Rx)/(Rx + Z22 − Z12), and τ and the operating point come from
+Re Zamp against Rx. The counts are within one count of f0 times the window
 (6246.4 and 5150.7).
 
 The transresistance agrees with the AC value within 0.05 % at every corner,

@@ -215,25 +215,41 @@ module devglass_model #(
     return table_amplitude[table_points - 1] / current * table_value(table_points - 1, part);
   endfunction
 
-  // Real part of the impedance that the branch sees, at a motional amplitude
-  function automatic real loop_resistance(input real current);
+  // Voltage across the branch per unit of motional current, through the
+  // input port and the transresistance, at a motional amplitude
+  function automatic real forward(input real current, input bit imaginary);
+    if (imaginary)
+      return limit_gain(current, 0) * z_im[2] + limit_gain(current, 1) * z_re[2] -
+             limit_gain(current, 2) * z_im[0] - limit_gain(current, 3) * z_re[0];
     return limit_gain(current, 0) * z_re[2] - limit_gain(current, 1) * z_im[2] -
-           limit_gain(current, 2) * z_re[0] + limit_gain(current, 3) * z_im[0] -
-           z_re[3] + z_re[1];
+           limit_gain(current, 2) * z_re[0] + limit_gain(current, 3) * z_im[0];
   endfunction
 
+  // Real part of the impedance that the branch sees, at a motional amplitude
+  function automatic real loop_resistance(input real current);
+    return forward(current, 0) - z_re[3] + z_re[1];
+  endfunction
+
+  // The loop gain is the loop as the loopgain testbench breaks it, the current
+  // returned through the branch for a unit current into the input port,
+  // (z21 - z11)/(Rx + z22 - z12). Growth and the operating point follow the
+  // real part of the impedance that the branch sees, against Rx.
   task automatic solve_operating_point;
-    real low, high, middle, loop_im;
+    real load_re, load_im, load_squared, loop_re, loop_im, low, high, middle;
     int  k;
-    loop_gain = loop_resistance(0.0) / RX;
-    loop_im = limit_gain(0.0, 0) * z_im[2] + limit_gain(0.0, 1) * z_re[2] -
-              limit_gain(0.0, 2) * z_im[0] - limit_gain(0.0, 3) * z_re[0] - z_im[3] + z_im[1];
-    loop_phase_deg = 180.0 / PI * $atan2(loop_im, loop_resistance(0.0));
-    tau = (loop_gain > 1.0) ? -2.0 * LX / (-loop_resistance(0.0) + RX) : 0.0;
-    if (loop_gain <= 1.0) begin
+    load_re = RX + z_re[3] - z_re[1];
+    load_im = z_im[3] - z_im[1];
+    load_squared = load_re ** 2 + load_im ** 2;
+    loop_re = (forward(0.0, 0) * load_re + forward(0.0, 1) * load_im) / load_squared;
+    loop_im = (forward(0.0, 1) * load_re - forward(0.0, 0) * load_im) / load_squared;
+    loop_gain = loop_re;
+    loop_phase_deg = 180.0 / PI * $atan2(loop_im, loop_re);
+    if (loop_resistance(0.0) <= RX) begin
+      tau = 0.0;
       op_amplitude = 0.0;
       return;
     end
+    tau = -2.0 * LX / (-loop_resistance(0.0) + RX);
     low = 0.0;
     high = table_amplitude[table_points - 1];
     while (loop_resistance(high) > RX) high = 2.0 * high;

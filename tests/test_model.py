@@ -74,6 +74,20 @@ def test_growth_from_the_seed(tmp_path):
     assert value(result.stdout, "growth_s") == pytest.approx(estimate, rel=0.05)
 
 
+def test_loop_gain_is_the_broken_loop(tmp_path):
+    # The loopgain bench's loop, not the negative resistance over Rx, which
+    # reads about (z22 - z12)/Rx higher
+    result = run_model(tmp_path, MODE="rt", PARAMETERS=str(TYPICAL), BONDED=0)
+    assert result.returncode == 0, result.stdout
+    summary = re.search(r"loop gain (\S+) phase (\S+) deg", result.stdout)
+    z = {name: complex(parameter(f"{name}_re"), parameter(f"{name}_im")) for name in ["z11", "z12", "z21", "z22"]}
+    loop = (z["z21"] - z["z11"]) / (15e3 + z["z22"] - z["z12"])
+    assert float(summary.group(1)) == pytest.approx(loop.real, rel=1e-4)
+    assert float(summary.group(2)) == pytest.approx(math.degrees(cmath.phase(loop)), abs=0.01)
+    negative_resistance = (z["z21"] - z["z11"] - z["z22"] + z["z12"]).real / 15e3
+    assert float(summary.group(1)) < negative_resistance / 1.01
+
+
 def test_inverting_transresistance(tmp_path):
     # An entry in the left half-plane is fitted as its negative
     inverting = CASES / "model_inverting.par"

@@ -32,7 +32,8 @@ SQUARER_HYSTERESIS = 0.02
 # The decks, and then the model runs, are independent of each other: four at
 # a time, each ngspice or vvp on one thread, in files of their own. The
 # describing function runs as three decks of three amplitudes, so that none
-# takes longer than the operating-point run.
+# takes longer than the operating-point run. The loop gain is the deck of the
+# loopgain bench.
 WORKERS = 4
 LIMIT_PARTS = 3
 
@@ -84,23 +85,25 @@ def leeson_floor_dbc(noise_current, amplitude):
     return 10 * math.log10(noise_current ** 2 / amplitude ** 2)
 
 
-def run_spice(deck_name, work, substitutions, run_name=None):
-    """Run a deck of the bench in work, as run_name if given, and return its log."""
-    text = (BENCH / deck_name).read_text()
+def run_spice(source, work, substitutions, run_name=None):
+    """Run a deck in work, as run_name if given, and return its log."""
+    text = source.read_text()
     text = text.replace("$ROOT", str(ROOT))
     for key, value in substitutions.items():
+        if key not in text:
+            raise BenchError(f"{source.name} has no {key}")
         text = text.replace(key, value)
     title, body = text.split("\n", 1)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    deck = work / (run_name or deck_name)
+    deck = work / (run_name or source.name)
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     log = work / (deck.stem + ".log")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     output = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck_name}; see {log}")
+        raise BenchError(f"ngspice failed on {source.name}; see {log}")
     return output
 
 
@@ -143,15 +146,16 @@ def main():
 
     # Transistors
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        op_run = pool.submit(run_spice, "op.sp", work, {})
+        op_run = pool.submit(run_spice, BENCH / "op.sp", work, {})
         limit_runs = []
         for part in range(LIMIT_PARTS):
             amplitudes = " ".join(f"{amplitude:g}" for amplitude in LIMIT_AMPLITUDES[part::LIMIT_PARTS])
-            limit_runs.append(pool.submit(run_spice, "limit.sp", work, {"$AMPLITUDES": amplitudes},
+            limit_runs.append(pool.submit(run_spice, BENCH / "limit.sp", work, {"$AMPLITUDES": amplitudes},
                                           f"limit_{part + 1}.sp"))
-        ac_run = pool.submit(run_spice, "ac.sp", work, {"$VDD": f"{vdd}"})
-        bias_run = pool.submit(run_spice, "bias.sp", work, {})
-        op, ac, bias = op_run.result(), ac_run.result(), bias_run.result()
+        ac_run = pool.submit(run_spice, BENCH / "ac.sp", work, {"$VDD": f"{vdd}"})
+        bias_run = pool.submit(run_spice, BENCH / "bias.sp", work, {})
+        loop_run = pool.submit(run_spice, ROOT / "benches" / "loopgain.sp", work, {})
+        op, ac, bias, loop = op_run.result(), ac_run.result(), bias_run.result(), loop_run.result()
         limit_log = "".join(run.result() for run in limit_runs)
     values = {name: figure(ac, name) for name in
               ["z11_re", "z11_im", "z12_re", "z12_im", "z21_re", "z21_im", "z22_re", "z22_im",
@@ -201,6 +205,7 @@ def main():
     if not summary:
         raise BenchError("the model printed no operating point")
     loop_gain, loop_phase, op_closed_form, tau = (float(group) for group in summary.groups())
+    loop_gain_transistors = figure(loop, "gain_eff")
     lx = Q * RX / (2 * math.pi * F0)
     seed = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / lx)
     sustained = tau > 0 and op_closed_form > seed
@@ -208,6 +213,8 @@ def main():
     print(f"rt_transistors_kohm = {abs(rt_transistors) / 1e3:.4f}")
     print(f"rt_error_pct = {rt_error_pct:.4f}")
     print(f"loop_gain = {loop_gain:.4f}")
+    print(f"loop_gain_transistors = {loop_gain_transistors:.4f}")
+    print(f"loop_gain_error_pct = {100 * abs(loop_gain - loop_gain_transistors) / abs(loop_gain_transistors):.4f}")
     print(f"loop_phase_deg = {loop_phase:.3f}")
     print(f"pulling_ppm = {1e6 * math.tan(math.radians(loop_phase)) / (2 * Q):.4f}")
     print(f"op_current_ua = {1e6 * op_model:.3f}")
