@@ -443,8 +443,14 @@ Rx across the outputs. At tt the transresistance falls to 0.61 of its linear
 value at 80 µA and turns by 20°, while the input impedance roughly doubles. The disk is an LC state rotated exactly by ω0 h on each step of
 256.148 ps (64 a cycle, a whole number of fs), loses exp(−π/Q) of its
 amplitude a cycle, and is driven by v(outp,outn) − v(inp,inn). The TEST path
-is a series RC fitted at 50.3 MHz, and the squarer switches at ±10 mV of DM
-output (its thresholds are not characterised).
+is a series RC fitted at 50.3 MHz. The squarer is a comparator on
+v(outp,outn). Each clk edge comes a fixed delay plus √(2A/S) after the output
+crosses the squarer's offset, where S is the output's slope there and A the
+overdrive area of that edge, and an edge that would need more than a quarter
+period is dropped. The model bench fits the offset, the two delays and the two
+areas to the transistor squarer driven at 0.1, 0.4 and 1.6 V peak DM (the
+squarer_offset bench's deck). At tt the offset is −13.1 mV, the delays 0.30 ns
+rising and 0.70 ns falling, and the areas 0.144 and 0.040 V·ns.
 
 After en rises the model waits the bias settling that the transistors show
 after an en step (21 to 34 µs), then grows from the disk's thermal amplitude,

@@ -6,8 +6,10 @@
 // describing functions of the input current's amplitude, so the loop settles
 // where the transistors' large-signal gain falls to one. The disk is an LC state rotated exactly by w0 h each step,
 // loses exp(-pi/Q) of its amplitude a cycle, and is driven by
-// v(outp,outn) - v(inp,inn). Every figure comes from a parameter file that the
-// model bench writes from ngspice runs at one corner.
+// v(outp,outn) - v(inp,inn). clk comes from a comparator on v(outp,outn)
+// with the transistor squarer's offset and edge delays. Every figure comes
+// from a parameter file that the model bench writes from ngspice runs at one
+// corner.
 
 `timescale 1ps/1fs
 `default_nettype none
@@ -58,7 +60,8 @@ module devglass_model #(
   real table_in_re[TABLE_SIZE], table_in_im[TABLE_SIZE];
   int  table_points;
   real test_re, test_im, test_frequency;
-  real out_cm, in_cm, bias_settle, hysteresis, temperature;
+  real out_cm, in_cm, bias_settle, temperature;
+  real squarer_offset, squarer_rise_delay, squarer_fall_delay, squarer_rise_area, squarer_fall_area;
 
   // Derived
   real section_a[4], section_b[4], section_memory[4];
@@ -68,7 +71,7 @@ module devglass_model #(
   bit  loaded = 1'b0;
 
   // Read one "name value" line at a time
-  localparam int NAMES = 16;
+  localparam int NAMES = 20;
   function automatic string parameter_name(input int k);
     case (k)
       0: return "z11_re";
@@ -85,8 +88,12 @@ module devglass_model #(
       11: return "out_cm";
       12: return "in_cm";
       13: return "bias_settle";
-      14: return "hysteresis";
-      15: return "temperature";
+      14: return "squarer_offset";
+      15: return "squarer_rise_delay";
+      16: return "squarer_fall_delay";
+      17: return "squarer_rise_area";
+      18: return "squarer_fall_area";
+      19: return "temperature";
       default: return "";
     endcase
   endfunction
@@ -140,8 +147,14 @@ module devglass_model #(
     out_cm = values[11];
     in_cm = values[12];
     bias_settle = values[13];
-    hysteresis = values[14];
-    temperature = values[15];
+    squarer_offset = values[14];
+    squarer_rise_delay = values[15];
+    squarer_fall_delay = values[16];
+    squarer_rise_area = values[17];
+    squarer_fall_area = values[18];
+    temperature = values[19];
+    if (squarer_rise_area <= 0.0 || squarer_fall_area <= 0.0)
+      $fatal(1, "devglass_model: %s has a squarer overdrive area that is not positive", PARAMETERS);
   endtask
 
   // One pole for a lagging entry, one zero for a leading one, exact at THETA.
@@ -311,6 +324,65 @@ module devglass_model #(
 
   initial peak_decay = $exp($ln(1.0 - PEAK_DROOP) / STEPS_PER_CYCLE);
 
+  // Squarer
+  // The comparator changes state where v_out crosses squarer_offset, found
+  // between two samples and placed half a step later, because the held
+  // output's fundamental lags its samples by that much. clk follows after a
+  // fixed delay plus the time the input takes to pass the offset by the
+  // overdrive area at the slope of the crossing, sqrt(2 area/slope). A change
+  // that would need more than a quarter period is dropped, because the input
+  // turns back before the comparator switches. The step that sees a crossing
+  // can come up to half a step after it, so an edge due earlier than that
+  // step comes with it, and is flagged once.
+  localparam real QUARTER_PERIOD = 0.25 / F0;
+  bit  comparator = 1'b0;
+  bit  late_warned = 1'b0;
+  real squarer_previous = 0.0;
+  real rise_due = -1.0, fall_due = -1.0;
+
+  task compare(input real time_now, input real v);
+    real share, crossing, slope, lag;
+    bit  rising, falling;
+    rising = !comparator && squarer_previous < squarer_offset && v >= squarer_offset;
+    falling = comparator && squarer_previous > squarer_offset && v <= squarer_offset;
+    if (rising || falling) begin
+      share = (squarer_offset - squarer_previous) / (v - squarer_previous);
+      crossing = time_now - STEP + share * STEP + 0.5 * STEP;
+      slope = (rising ? v - squarer_previous : squarer_previous - v) / STEP;
+      lag = $sqrt(2.0 * (rising ? squarer_rise_area : squarer_fall_area) / slope);
+      if (lag <= QUARTER_PERIOD) begin
+        comparator = rising;
+        if (rising) rise_due = crossing + squarer_rise_delay + lag;
+        else fall_due = crossing + squarer_fall_delay + lag;
+        if ((rising ? rise_due : fall_due) < time_now && !late_warned) begin
+          $display("devglass_model: a clk edge is due before the model step that sees its crossing, and comes late");
+          late_warned = 1'b1;
+        end
+      end
+    end
+    squarer_previous = v;
+  endtask
+
+  // One model step, with the clk edges that fall due within it
+  task advance_step(input real time_now);
+    longint elapsed_fs, due_fs;
+    real due;
+    bit  value;
+    elapsed_fs = 0;
+    while ((rise_due >= 0.0 && rise_due < time_now + STEP) || (fall_due >= 0.0 && fall_due < time_now + STEP)) begin
+      value = rise_due >= 0.0 && (fall_due < 0.0 || rise_due <= fall_due);
+      due = value ? rise_due : fall_due;
+      if (value) rise_due = -1.0;
+      else fall_due = -1.0;
+      due_fs = longint'((due - time_now) * 1.0e15);
+      if (due_fs < elapsed_fs) due_fs = elapsed_fs;
+      #((due_fs - elapsed_fs) * 1.0e-3);
+      elapsed_fs = due_fs;
+      clk = value;
+    end
+    #((STEP_FS - elapsed_fs) * 1.0e-3);
+  endtask
+
   real now, test_current, input_current, output_current, input_amplitude;
   real v_in, v_out, drive, force_term;
   real transfer, transfer_previous = 0.0, transfer_lead;
@@ -374,8 +446,7 @@ module devglass_model #(
                limit_gain(input_amplitude, 3) * input_lead + section(1, output_current);
         v_out = limit_gain(input_amplitude, 0) * transfer +
                 limit_gain(input_amplitude, 1) * transfer_lead + section(3, output_current);
-        if (v_out > 0.5 * hysteresis) clk = 1'b1;
-        else if (v_out < -0.5 * hysteresis) clk = 1'b0;
+        compare(now, v_out);
         outp = out_cm + 0.5 * v_out;
         outn = out_cm - 0.5 * v_out;
         inp = in_cm + 0.5 * v_in;
@@ -386,6 +457,10 @@ module devglass_model #(
         input_previous = 0.0;
         v_in = 0.0;
         v_out = 0.0;
+        comparator = 1'b0;
+        squarer_previous = 0.0;
+        rise_due = -1.0;
+        fall_due = -1.0;
         clk = 1'b0;
         outp = 0.0;
         outn = 0.0;
@@ -406,7 +481,7 @@ module devglass_model #(
         amplitude = $sqrt(motional ** 2 + quadrature ** 2);
       end
 
-      #(STEP_FS * 1.0e-3);
+      advance_step(now);
     end
   end
 

@@ -1,4 +1,4 @@
-"""Measurements of our own used by the benches: zero-phase gain, settling, duty, two injections."""
+"""Measurements of our own used by the benches: zero-phase gain, settling, duty, squarer edges, two injections."""
 
 import pytest
 
@@ -18,6 +18,8 @@ LIB = ROOT / "benches" / "lib"
     ("spread_short.sp", "spread_ps"),
     ("spread_missing.sp", "spread_ps"),
     ("spread_glitch.sp", "spread_ps"),
+    ("squarer_edges_missing.sp", "rise_ns"),
+    ("squarer_edges_stuck.sp", "rise_ns"),
 ])
 def test_measurement_fails_on_bad_input(spice, case, figure):
     run = spice.run(case)
@@ -58,6 +60,15 @@ def test_settle_is_set_by_the_slower_signal(spice, case):
 @pytest.mark.parametrize("case, duty", [("duty_40.sp", 40.0), ("duty_60.sp", 60.0), ("duty_inverted.sp", 60.0)])
 def test_duty_of_known_pulses(spice, case, duty):
     assert spice.run(case).figure("duty_pct") == pytest.approx(duty, abs=0.05)
+
+
+# Squarer edges
+
+def test_squarer_edges_of_a_known_clock(spice):
+    run = spice.run("squarer_edges_known.sp")
+    assert run.figure("rise_ns") == pytest.approx(1.0, abs=0.002)
+    assert run.figure("fall_ns") == pytest.approx(2.0, abs=0.002)
+    assert run.figure("amplitude_v") == pytest.approx(0.5, rel=1e-3)
 
 
 # Period spread

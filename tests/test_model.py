@@ -130,7 +130,8 @@ def test_dead_amplifier_counts_zero(tmp_path):
     assert value(result.stdout, "count") == 0
 
 
-@pytest.mark.parametrize("text", [None, "z21_re 30000\nlimit 2e-6 1.0 0\n", "z21_re thirty\n", "gain 3\n"])
+@pytest.mark.parametrize("text", [None, "z21_re 30000\nlimit 2e-6 1.0 0\n", "z21_re thirty\n", "gain 3\n",
+                                  "z21_re 30000\nsquarer_fall_area 0\n"])
 def test_bad_parameter_file_fails(tmp_path, text):
     path = tmp_path / "bad.par"
     if text is not None:
@@ -139,6 +140,71 @@ def test_bad_parameter_file_fails(tmp_path, text):
     result = run_model(tmp_path, MODE="rt", PARAMETERS=str(path), BONDED=0)
     assert result.returncode != 0
     assert "model_tb done" not in result.stdout
+
+
+# Squarer
+
+def squarer_case(tmp_path, name, **values):
+    text = TYPICAL.read_text()
+    for key, value in values.items():
+        text, found = re.subn(rf"^squarer_{key} .*$", f"squarer_{key} {value!r}", text, flags=re.M)
+        assert found == 1, key
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def operating_duty(tmp_path, path):
+    result = run_model(tmp_path, MODE="envelope", PARAMETERS=str(path), Q=100.0, START_AMPLITUDE=60e-6, CYCLES=400)
+    assert result.returncode == 0, result.stdout
+    return value(result.stdout, "duty_pct"), value(result.stdout, "output_amplitude")
+
+
+# Equal delays of at least half a step, and no overdrive
+EVEN = {"offset": 0.0, "rise_delay": 0.2e-9, "fall_delay": 0.2e-9, "rise_area": 1e-30, "fall_area": 1e-30}
+
+
+@pytest.mark.parametrize("rise, fall", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_squarer_delays_set_the_duty(tmp_path, rise, fall):
+    path = squarer_case(tmp_path, "delays.par", **{**EVEN, "rise_delay": rise, "fall_delay": fall})
+    duty, _ = operating_duty(tmp_path, path)
+    assert duty == pytest.approx(50 + 100 * (fall - rise) * 61e6, abs=0.1)
+
+
+@pytest.mark.parametrize("share", [0.3, -0.3])
+def test_squarer_offset_sets_the_duty(tmp_path, share):
+    duty, amplitude = operating_duty(tmp_path, squarer_case(tmp_path, "even.par", **EVEN))
+    assert duty == pytest.approx(50.0, abs=0.05)
+    path = squarer_case(tmp_path, "offset.par", **{**EVEN, "offset": share * amplitude})
+    duty, _ = operating_duty(tmp_path, path)
+    assert duty == pytest.approx(50 - 100 * math.asin(share) / math.pi, abs=0.1)
+
+
+def test_squarer_overdrive_area(tmp_path):
+    # An area of S t^2/2 at the output's slope S takes t = 1 ns on the rising edge
+    _, amplitude = operating_duty(tmp_path, squarer_case(tmp_path, "even.par", **EVEN))
+    slope = 2 * math.pi * 61e6 * amplitude
+    path = squarer_case(tmp_path, "area.par", **{**EVEN, "rise_area": slope * 1e-9 ** 2 / 2})
+    duty, _ = operating_duty(tmp_path, path)
+    assert duty == pytest.approx(50 - 100 * 1e-9 * 61e6, abs=0.1)
+
+
+def test_squarer_ignores_an_input_too_small_to_overdrive(tmp_path):
+    # TEST puts about 0.3 V on the outputs, whose slope takes some 14 ns,
+    # past a quarter period, to overdrive 1e-8 V s
+    path = squarer_case(tmp_path, "slow.par", rise_area=1e-8, fall_area=1e-8)
+    result = run_model(tmp_path, MODE="count", PARAMETERS=str(path), BONDED=0, TEST=1, WIN_SHORT=1)
+    assert result.returncode == 0, result.stdout
+    assert value(result.stdout, "count") == 0
+
+
+@pytest.mark.parametrize("delay, late", [(0.2e-9, False), (0.0, True)])
+def test_squarer_flags_an_edge_due_before_its_step(tmp_path, delay, late):
+    # The step that sees a crossing comes up to 128 ps after it
+    path = squarer_case(tmp_path, "fast.par", **{**EVEN, "rise_delay": delay, "fall_delay": delay})
+    result = run_model(tmp_path, MODE="envelope", PARAMETERS=str(path), Q=100.0, START_AMPLITUDE=60e-6, CYCLES=40)
+    assert result.returncode == 0, result.stdout
+    assert ("comes late" in result.stdout) == late
 
 
 # Model bench helpers

@@ -1,4 +1,4 @@
-// Model runs of the model bench: transresistance, operating current, drift and count
+// Model runs of the model bench: transresistance, operating current and duty, drift and count
 
 `timescale 1ps/1fs
 `default_nettype none
@@ -108,20 +108,43 @@ module model_tb #(
     $display("rt_im = %.6e", a / PROBE_AMPLITUDE);
   endtask
 
-  // Envelope at the end, averaged over the last 20 cycles
+  // Duty of clk over the whole periods between the first and last rising
+  // edges of a window
+  bit  duty_window = 1'b0;
+  real duty_first_rise = -1.0, duty_last_rise = 0.0, duty_high = 0.0, duty_pending = 0.0;
+
+  always @(posedge clk)
+    if (duty_window) begin
+      if (duty_first_rise < 0.0) duty_first_rise = $realtime;
+      duty_high += duty_pending;
+      duty_pending = 0.0;
+      duty_last_rise = $realtime;
+    end
+
+  always @(negedge clk)
+    if (duty_window && duty_first_rise >= 0.0) duty_pending = $realtime - duty_last_rise;
+
+  // Envelope and duty at the end, over the last 20 cycles
   task automatic run_envelope;
-    real first, total;
+    real first, total, output_peak;
     #(1000.0);
     first = dut.amplitude;
     #((CYCLES - 20) * 1.0e12 / F0);
     total = 0.0;
+    output_peak = 0.0;
+    duty_window = 1'b1;
     repeat (20 * dut.STEPS_PER_CYCLE) begin
       #(step_ps);
       total += dut.amplitude;
+      if (outp - outn > output_peak) output_peak = outp - outn;
     end
+    duty_window = 1'b0;
     $display("start_amplitude = %.6e", first);
     $display("end_amplitude = %.6e", total / (20 * dut.STEPS_PER_CYCLE));
     $display("end_amplitude_exact = %.6e", dut.amplitude);
+    $display("output_amplitude = %.6e", output_peak);
+    if (duty_last_rise > duty_first_rise && duty_first_rise >= 0.0)
+      $display("duty_pct = %.4f", 100.0 * duty_high / (duty_last_rise - duty_first_rise));
   endtask
 
   // Free disk, amplifier off: period from upward zero crossings and the

@@ -1,4 +1,4 @@
-model op: the transistors' own operating motional current
+model op: the transistors' own operating motional current and clock duty
 .include $ROOT/spice/devglass_amp.spice
 .include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/disk.sp
@@ -24,7 +24,7 @@ Xload vdd vss clk clkload
 * Q lowered to 100 with Rx unchanged, so the envelope settles within the run at
 * the same amplitude as with the real disk, where the loop gain falls to one
 Xdisk outp outn inp inn disk ipre=60u q=100
-.save i(v.xdisk.vsense)
+.save i(v.xdisk.vsense) v(clk) v(vdd)
 
 .control
 tran 0.164n 2u 0 0.164n
@@ -34,5 +34,17 @@ meas tran op_late pp motional from=1.75u to=2u
 let op_current = op_late/2
 let op_drift_pct = 100*(op_late/op_early - 1)
 print op_current op_drift_pct
+
+* Duty where clk switches, so that a dead oscillator still gives its current
+meas tran clk_high max v(clk) from=1.5u to=2u
+meas tran clk_low min v(clk) from=1.5u to=2u
+if clk_high - clk_low > 0.5*vecmax(v(vdd))
+  let square = v(clk)
+  let duty_level = 0.5*vecmax(v(vdd))
+  let duty_from = 1.5u
+  let duty_cycles = 25
+  set figure = duty_pct
+  .include $ROOT/benches/lib/duty.sp
+end
 .endc
 .end
