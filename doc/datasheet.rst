@@ -443,8 +443,14 @@ Rx across the outputs. At tt the transresistance falls to 0.61 of its linear
 value at 80 µA and turns by 20°, while the input impedance roughly doubles. The disk is an LC state rotated exactly by ω0 h on each step of
 256.148 ps (64 a cycle, a whole number of fs), loses exp(−π/Q) of its
 amplitude a cycle, and is driven by v(outp,outn) − v(inp,inn). The TEST path
-is a series RC fitted at 50.3 MHz, and the squarer switches at ±10 mV of DM
-output (its thresholds are not characterised).
+is a series RC fitted at 50.3 MHz. The squarer is a comparator on
+v(outp,outn). Each clk edge comes a fixed delay plus √(2A/S) after the output
+crosses the squarer's offset, where S is the output's slope there and A the
+overdrive area of that edge, and an edge that would need more than a quarter
+period is dropped. The model bench fits the offset, the two delays and the two
+areas to the transistor squarer driven at 0.1, 0.4 and 1.6 V peak DM (the
+squarer_offset bench's deck). At tt the offset is −13.1 mV, the delays 0.30 ns
+rising and 0.70 ns falling, and the areas 0.144 and 0.040 V·ns.
 
 After en rises the model waits the bias settling that the transistors show
 after an en step (21 to 34 µs), then grows from the disk's thermal amplitude,
@@ -550,11 +556,13 @@ said; the loopgain column is the transistors' AC figure, extracted core):
      - 5151
      - 5151
 
-The model's small-signal loop gain is 2 to 5 % above the loopgain bench's.
-Its transresistance agrees within 0.05 %, so the difference lies in how the
-port terms Z11, Z12 and Z22 enter the loop; it has not been traced further.
-A higher loop gain gives a shorter τ, so the start-up times above lean short
-by a few per cent. The counts are within one count of f0 times the window
+The model's loop gain and loop phase are those of the loop that the loopgain
+bench breaks, T = (Z21 − Z11)/(Rx + Z22 − Z12), and the model bench runs that
+bench's deck on the transistors and holds the two within 2 %. Re(Zamp)/Rx,
+with Zamp = Z21 − Z11 − Z22 + Z12, reads 2 to 5 % higher, because it leaves
+out the output port's load on the branch. The two are tied by
+T − 1 = (Zamp − Rx)/(Rx + Z22 − Z12), and τ and the operating point come from
+Re Zamp against Rx. The counts are within one count of f0 times the window
 (6246.4 and 5150.7).
 
 The transresistance agrees with the AC value within 0.05 % at every corner,
