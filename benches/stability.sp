@@ -19,6 +19,7 @@ Xcore vdd_amp vss gatep gaten outp outn vbn vbp vcmfb_gate tia_core
 Xfeedback inp inn outp outn vlevel vss feedback
 Xcmfb vdd_amp vss outp outn vcmfb vbn vbp cmfb
 Xbias vdd_amp vss iref en vbn vbp vbn_sq bias_filter
+Xlimit outp outn vss limiter
 Xwiring vss inp inn outp outn vbn vbp vcmfb devglass_amp_wiring
 Cvbn_sq vbn_sq vss 10f
 Xsquarer vdd vss outp outn vbn_sq en clk squarer

@@ -24,4 +24,7 @@ Xfeedback inp inn outp outn vlevel vss feedback
 Xcmfb vdd_amp vss outp outn vcmfb vbn vbp cmfb
 Xbias vdd_amp vss iref en vbn vbp vbn_sq bias_filter
 Xwiring vss inp inn outp outn vbn vbp vcmfb devglass_amp_wiring
+* The limiter holds the clipped outputs below vdd_amp, so that a slow step of
+* vdd no longer moves their zero crossings
+Xlimit outp outn vss limiter
 .ends devglass_amp
