@@ -46,7 +46,8 @@ print freq_mhz out_min_v
 
 * Duty at the operating amplitude. With Q at 100 and Rx unchanged the envelope
 * settles within the run at the amplitude where the loop gain falls to one. The
-* preset of 60 uA is inside the 54 to 78 uA that the corners settle at.
+* corners settle at 37 to 44 uA with the limiter, and from a preset of 60 uA
+* the last two windows agree within 0.1 %.
 .control
 alterparam ipre=60u
 alterparam disk_q=100

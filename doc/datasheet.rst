@@ -21,7 +21,10 @@ ripple. The squarer uses the same idea for its edges and runs from a local
 supply filtered through 200 Ω and 5.4 pF. The amplifier, its CMFB and its
 bias run from a local supply too, fed through 20 Ω with about 48 pF of gate
 decap, so that the logic's ringing on the shared rail stays out of the clipped
-outputs and the clock edges. There is no trim.
+outputs and the clock edges. A limiter of two nfet diodes across the outputs
+holds the clipped DM swing near ±0.9 V, below the loads' triode region, so a
+slow step of vdd moves the zero crossings by at most 0.15 ps/mV. There is no
+trim.
 
 ::
 
@@ -31,7 +34,7 @@ outputs and the clock edges. There is no trim.
               +------+-------------------------------+----------+
                  inp, inn                        outp, outn
    test_pad --[test_mux]--+--[feedback: Rf || shunt]--+------> [squarer] --> clk --> [count logic] --> scan_out
-                          +--------[tia_core]---------+--[cmfb]                     clk_ref, start, win_short
+                          +--------[tia_core]---------+--[cmfb], [limiter]          clk_ref, start, win_short
    iref, en --> [bias_filter: stacked diodes, 40 pF to own rail] --> vbn, vbp, vbn_sq
    vdd --[amp_supply: 20 ohm, 48 pF]--> vdd_amp of tia_core, cmfb, bias_filter
 
@@ -378,7 +381,7 @@ Area and power
 
 The four drawn blocks take 0.0565 mm² (``signoff run signoff/core.toml``,
 the same day): bias_filter 51,398 µm², of which about 41,400 µm² is MIM, cmfb
-3,425 µm², tia_core 1,291 µm² and feedback 387 µm². Not drawn yet: amp_supply,
+3,425 µm², tia_core 1,291 µm² and feedback 387 µm². Not drawn yet: the limiter, amp_supply,
 whose gate decap alone is 6,000 µm² and which could sit under the bias
 filter's MIM, the squarer (3,200 µm² of MIM) and the test mux (2,000 µm² of
 MIM). The count logic through the OpenROAD flow (sky130hd) has 3,166 µm² of

@@ -266,6 +266,98 @@ last row of the first table is that circuit (``signoff sim
 signoff/devglass.toml bounce --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``), with
 34, 21, 27, 38 and 40 mV of bounce. amp_supply is a schematic, not drawn yet.
 
+Edge step
+---------
+
+``benches/edge_step.sp`` runs the whole oscillator with the real disk (Q
+130,000) preset at 70 µA, steps vdd up by 50 mV for 20 periods and back (or
+vss, with vdd riding on it and the pads on the quiet ground, at
+``--at ground=1``), and ``benches/edge_delay.py`` prints the shift of the edges
+against the disk current per mV of step. The DM figure is the zero crossing of
+outp less outn, which is the amplifier's share. The clk figure adds the
+squarer's. Each run takes 2.5 to 5 minutes.
+
+With the amplifier, its CMFB and its bias on a quiet vdd_amp of their own,
+referred to vss (a copy of the upper level with a source in place of
+amp_supply), the DM share for a vdd step fell from −0.52 to −0.002 ps/mV at tt
+and from −1.04 to −0.001 ps/mV at ss_cold. The whole share comes in through
+vdd_amp, and at the operating amplitude that means through the tops of the
+clipped outputs, where the loads enter triode (see the design note on DM edges
+and output clipping). The limiter, two nfet diodes across the outputs, moved
+it as follows (``signoff sim signoff/devglass.toml edge_step --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps/mV)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DM, vdd step, no limiter
+     - −0.52
+     - −1.04
+     - −0.793
+     - −0.20
+     - −0.200
+   * - DM, vdd step, limiter of W 4 µm
+     - −0.155
+     - −0.345
+     - −0.373
+     -
+     -
+   * - DM, vdd step, limiter of W 16 µm
+     - −0.044
+     - −0.147
+     - −0.143
+     - −0.026
+     - −0.034
+   * - DM, vss step, no limiter
+     - −0.01
+     - −0.06
+     -
+     -
+     -
+   * - DM, vss step, limiter of W 16 µm
+     - 0.0001
+     - 0.0000
+     - −0.0003
+     - 0.0001
+     - 0.0000
+   * - clk, vdd step, no limiter
+     - −0.46
+     - −1.76
+     - −0.882
+     -
+     - −0.139
+   * - clk, vdd step, limiter of W 16 µm
+     - 0.004
+     - −0.684
+     - −0.212
+     - −0.019
+     - 0.023
+   * - clk, vss step, limiter of W 16 µm
+     - 0.0008
+     - 0.0013
+     - 0.0000
+     - 0.0003
+     - 0.0002
+
+At 70 µA the limiter holds the DM swing at ±0.87 to ±0.97 V over the corners,
+against ±1.43 V (ss_hot) and ±1.57 V (ff_hot) before, and the DM delay settles
+to within 0.3 ps four periods after each step. Its
+cost shows at the 20 µA preset of the drift rows. osc at ss_hot read +0.907 %
+with the 4 µm limiter and +0.836 % with the 16 µm one, about 6 % of loop gain,
+and ff_cold read +0.537 % with or without it. A wider or lvt limiter would
+take more gain where the level control is meant to work.
+
+The ss corners keep −0.14 ps/mV. There the loads' Vdsat of about 0.3 V leaves
+less clean upswing above the common mode than the swing at the 20 µA preset,
+so any limiter that spares the drift rows still lets the tops into triode.
+The clk share at ss_cold (−0.68 ps/mV) is mostly the squarer's.
+
 Linear edge at ff_cold
 ----------------------
 

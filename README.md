@@ -17,6 +17,10 @@ The squarer uses the same idea for its edges: its currents come from lines
 referenced to their own rail, its thresholds are nfet thresholds to vss, and it
 runs from a local supply filtered through 200 Ω and 5.4 pF, so the clock edges
 move little when the chip's logic bounces the shared supply.
+At the operating amplitude the outputs clip, and a limiter of two nfet diodes
+across outp and outn takes the excess near 0.95 V of DM swing, so the tops stay
+below the loads' triode region and a slow step of vdd moves the zero crossings
+little.
 
 ```
               +-------------- disk (bench model) ---------------+
@@ -25,7 +29,7 @@ move little when the chip's logic bounces the shared supply.
               +------+-------------------------------+----------+
                  inp, inn                        outp, outn
 test_pad --[test_mux]--+--[feedback: Rf || shunt]--+------> [squarer] --> clk --> [count logic] --> scan_out
-                       +--------[tia_core]---------+--[cmfb]                     clk_ref, start, win_short
+                       +--------[tia_core]---------+--[cmfb], [limiter]          clk_ref, start, win_short
 iref, en --> [bias_filter: stacked diodes, 40 pF to own rail] --> vbn, vbp, vbn_sq
 vdd --[amp_supply: 20 ohm, 48 pF]--> vdd_amp of tia_core, cmfb, bias_filter
 ```
@@ -34,7 +38,7 @@ vdd --[amp_supply: 20 ohm, 48 pF]--> vdd_amp of tia_core, cmfb, bias_filter
 
 The four blocks of the core (tia_core, feedback, cmfb, bias_filter) are drawn in
 Magic, LVS-clean and DRC-clean, and every bench simulates their extracted
-netlists (capacitance only). The squarer, test mux and amp_supply are still schematics with
+netlists (capacitance only). The squarer, test mux, amp_supply and the limiter are still schematics with
 wire estimates, and the routes between the drawn blocks are estimates in the
 upper SPICE level. The figures below come from `.ci/run` on a clean clone of commit 1b2d096
 on 2026-12-23, over the five corners of the specification; each is the
@@ -84,6 +88,16 @@ and the amplifier, its CMFB and its bias run from a local supply, amp_supply,
 fed through 20 Ω with about 48 pF of gate decap, so the logic's ringing no
 longer reaches the clipped outputs.
 
+The edge step bench runs the whole oscillator with the real disk at 70 µA and
+steps vdd, or vss with vdd riding on it, by 50 mV for 20 periods. With the
+limiter the DM zero crossings move against the disk current by −0.04 ps/mV at
+tt, −0.15 at ss_cold, −0.14 at ss_hot and −0.03 at both fast corners for a vdd
+step (−0.20 to −1.04 ps/mV before), and by less than 0.001 ps/mV for a vss step.
+The clk edge adds the squarer's share, −0.68 ps/mV at ss_cold and −0.21 at
+ss_hot, so edge_vdd stays on the pending list. These figures come from
+`signoff sim` runs on the extracted core with the limiter, not from the CI run
+above, and the runs document, section "Edge step", has all of them.
+
 The drawn core takes 0.0565 mm² (bias_filter 51,398 µm², of which 41,400 µm² is
 MIM, cmfb 3,425 µm², tia_core 1,291 µm², feedback 387 µm²). The drawn blocks
 add 0.18 fF from outp to inp and 0.15 fF from outn to inn, beside the 1 fF a
@@ -100,7 +114,7 @@ the model's figures at each corner, the area, the frequency pulling and the
 tester's procedure.
 
 Parts not built yet, and figures not met yet, are listed in `signoff/pending`,
-which CI prints with every run; it holds none at present. Only `SIGNOFF PASS`
+which CI prints with every run; at present it holds the clk edge row for a vdd step. Only `SIGNOFF PASS`
 is signed off.
 
 ## Getting started
@@ -161,7 +175,7 @@ and TEMP.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: tia_core, feedback, cmfb, bias_filter, amp_supply, squarer, test_mux |
+| `xschem/` | leaf cells: tia_core, feedback, cmfb, bias_filter, amp_supply, limiter, squarer, test_mux |
 | `spice/` | upper levels devglass_amp and devglass, with the estimates of the routes between blocks |
 | `layout/` | Magic Tcl scripts that draw tia_core, feedback, cmfb and bias_filter |
 | `rtl/` | count logic and its d_cosim wrapper |
