@@ -107,9 +107,9 @@ the bias and the output common mode settle within 45 µs of the supply ramp at
 every corner. The oscillator then grows from the disk's thermal motion with
 the time constant τ = −2Lx/(Re Zamp + Rx), about 0.6 ms at tt, so the clock
 reaches 90 % of its amplitude after 7 to 13 ms (model, below). At the operating
-amplitude both outputs swing nearly rail to rail, the motional current settles
-near 70 µA, and the squarer's clock has a duty cycle within 49.5 to 52.7 % at
-every corner.
+amplitude the limiter holds the DM swing near ±0.9 V, the motional current
+settles at 37 to 44 µA, and the squarer's clock has a duty cycle within 49.5
+to 52.5 % at every corner.
 
 With en low the IP draws at most 0.53 µA beside the reference's own current,
 and clk stays at vss.
@@ -135,7 +135,13 @@ is 52.73 %. The
 sign-off run and the CI run of c6c3a88, with the benches as they were before
 the changes for CI time (runs document, section "Time of the whole-circuit
 benches"), gave the same figures within the last digit shown, except the
-settling time (44.9 µs) and the duty run's settling (0.013 %). "Extracted core" means that tia_core, feedback, cmfb
+settling time (44.9 µs) and the duty run's settling (0.013 %). The limiter
+came after these runs. In ``signoff sim`` runs with it, every row below is
+still met: the DM phase margin falls by about 1° (73.1° at ss_hot), the
+drift from 20 µA reads +0.537 % at ff_cold and +0.836 % at ss_hot, the duty
+49.49 to 52.53 %, the model's operating current is within 7.7 % of the
+transistors' (ss_hot) and the Leeson floor is −154.4 dBc/Hz (ff_hot), and
+supply rejection, noise, power and settling agree within the last digit shown. "Extracted core" means that tia_core, feedback, cmfb
 and bias_filter are simulated from their extracted layouts (capacitance only),
 while amp_supply, the squarer and the test mux are schematics and the routes
 between blocks are the estimates of the upper SPICE level.
@@ -407,20 +413,20 @@ corner (the model bench, parameters from the extracted core) and Q = 130,000:
      - Loop phase
      - Pulling
    * - tt
-     - −25.3°
-     - −1.82 ppm
+     - −25.5°
+     - −1.83 ppm
    * - ss_cold
-     - −25.8°
-     - −1.86 ppm
+     - −26.1°
+     - −1.88 ppm
    * - ss_hot
-     - −29.0°
-     - −2.13 ppm
+     - −29.3°
+     - −2.16 ppm
    * - ff_cold
-     - −22.6°
-     - −1.60 ppm
+     - −22.7°
+     - −1.61 ppm
    * - ff_hot
-     - −25.3°
-     - −1.82 ppm
+     - −25.6°
+     - −1.84 ppm
 
 The spread over the corners, 0.53 ppm, is what the amplifier adds to the
 disk's own tolerance and drift.
@@ -456,8 +462,9 @@ the disk at the model's operating amplitude with the clock valid at once, for
 counts. vlevel above 0.1 V is flagged, because the level shunts are not
 characterised.
 
-The model bench at each corner, from the CI run of 3a53ac2 (Q 130,000 unless
-said; the loopgain column is the transistors' AC figure, extracted core):
+The model bench at each corner, from ``signoff sim`` runs with the limiter in
+place (Q 130,000 unless said; the loopgain row is the transistors' AC figure,
+extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -469,22 +476,22 @@ said; the loopgain column is the transistors' AC figure, extracted core):
      - ff_cold
      - ff_hot
    * - Transresistance, model (kΩ)
-     - 38.21
-     - 42.07
-     - 44.52
-     - 31.63
-     - 33.42
+     - 38.33
+     - 42.21
+     - 44.71
+     - 31.70
+     - 33.51
    * - Transresistance, transistors with the bench's pads (kΩ)
-     - 38.19
-     - 42.06
-     - 44.50
-     - 31.62
-     - 33.40
+     - 38.31
+     - 42.19
+     - 44.69
+     - 31.69
+     - 33.50
    * - Loop gain, model (small signal)
      - 2.10
      - 2.34
      - 2.39
-     - 1.74
+     - 1.75
      - 1.79
    * - Loop gain, loopgain bench
      - 2.04
@@ -493,40 +500,40 @@ said; the loopgain column is the transistors' AC figure, extracted core):
      - 1.71
      - 1.74
    * - Loop phase, model
-     - −25.3°
-     - −25.8°
-     - −29.0°
-     - −22.6°
-     - −25.3°
+     - −25.5°
+     - −26.1°
+     - −29.3°
+     - −22.7°
+     - −25.6°
    * - Operating current, model, Q 100 (µA)
-     - 70.5
-     - 63.5
-     - 57.0
-     - 78.9
-     - 68.7
+     - 42.7
+     - 43.3
+     - 39.6
+     - 44.5
+     - 40.7
    * - Operating current, transistors, Q 100 (µA)
-     - 67.6
-     - 61.1
-     - 54.2
-     - 77.3
-     - 66.5
+     - 41.1
+     - 41.4
+     - 36.8
+     - 43.9
+     - 39.6
    * - τ (ms)
-     - 0.616
-     - 0.507
-     - 0.488
-     - 0.912
-     - 0.858
+     - 0.615
+     - 0.506
+     - 0.487
+     - 0.910
+     - 0.856
    * - Start-up to 90 % amplitude (ms)
-     - 8.8
-     - 7.3
-     - 6.9
-     - 13.3
-     - 12.2
+     - 8.5
+     - 7.1
+     - 6.7
+     - 12.7
+     - 11.7
    * - Bias settling after en (µs)
      - 29.7
      - 30.7
      - 39.1
-     - 21.6
+     - 21.2
      - 27.8
    * - Input noise current at the operating point (pA/√Hz)
      - 0.667
@@ -535,11 +542,11 @@ said; the loopgain column is the transistors' AC figure, extracted core):
      - 0.629
      - 0.773
    * - Phase-noise floor, estimate (dBc/Hz)
-     - −160.5
-     - −161.1
-     - −158.3
-     - −162.0
-     - −159.0
+     - −156.1
+     - −157.8
+     - −155.1
+     - −157.0
+     - −154.4
    * - Count, 1024-cycle window, bonded
      - 6246
      - 6246

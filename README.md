@@ -96,7 +96,12 @@ step (−0.20 to −1.04 ps/mV before), and by less than 0.001 ps/mV for a vss s
 The clk edge adds the squarer's share, −0.68 ps/mV at ss_cold and −0.21 at
 ss_hot, so edge_vdd stays on the pending list. These figures come from
 `signoff sim` runs on the extracted core with the limiter, not from the CI run
-above, and the runs document, section "Edge step", has all of them.
+above, and the runs document, section "Edge step", has all of them. With the
+limiter every other row of the table is still met: the DM phase margin falls
+by about 1° (73.1° at ss_hot), the drift from 20 µA reads +0.537 % at ff_cold
+and +0.836 % at ss_hot, the duty 49.49 to 52.53 %, the model's operating
+current is within 7.7 % of the transistors' and the Leeson floor is
+−154.4 dBc/Hz (ff_hot).
 
 The drawn core takes 0.0565 mm² (bias_filter 51,398 µm², of which 41,400 µm² is
 MIM, cmfb 3,425 µm², tia_core 1,291 µm², feedback 387 µm²). The drawn blocks
@@ -104,8 +109,9 @@ add 0.18 fF from outp to inp and 0.15 fF from outn to inn, beside the 1 fF a
 pair allowed for the routes between them. A picture of the drawn core is in
 `doc/core_layout.png`.
 
-At the operating amplitude the motional current settles at 54 µA (ss_hot) to
-77 µA (ff_cold) (the model bench's run of the transistors, with Q lowered to 100). The frequency printed by osc reads 60.995 MHz at every corner,
+At the operating amplitude the motional current settles at 37 µA (ss_hot) to
+44 µA (ff_cold) with the limiter, against 54 to 77 µA without it (the model
+bench's run of the transistors, with Q lowered to 100). The frequency printed by osc reads 60.995 MHz at every corner,
 85 ppm low: that is the trapezoidal rule's own frequency warping at 200 steps a
 cycle, not the circuit.
 

@@ -12,7 +12,7 @@ At the operating amplitude both outputs clipped near the rails (0.11 to 1.54 V a
 
 ## Fix
 
-A limiter leaf across outp and outn: two nfet_01v8 diodes (W 16 µm, L 0.15 µm), one each way. Above about 0.8 V of DM swing they take the amplifier's excess current, so the DM swing at 70 µA is held at ±0.87 to ±0.97 V over the corners and the top comes down by 0.14 V at ss_hot (0.36 to 1.40 V) and 0.43 V at ff_hot. The level is set by nfet thresholds to the common mode, which the CMFB refers to vss. At rest the diodes see no voltage, so the AC rows do not change.
+A limiter leaf across outp and outn: two nfet_01v8 diodes (W 16 µm, L 0.15 µm), one each way. Above about 0.8 V of DM swing they take the amplifier's excess current, so the DM swing at 70 µA is held at ±0.87 to ±0.97 V over the corners and the top comes down by 0.14 V at ss_hot (0.36 to 1.40 V) and 0.43 V at ff_hot. The level is set by nfet thresholds to the common mode, which the CMFB refers to vss. At rest the diodes see no voltage and only load the outputs with their capacitance, which costs about 1° of DM phase margin at every corner (73.1° at ss_hot) and leaves the loop gain, noise and supply rejection as they were.
 
 | Limiter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
