@@ -218,6 +218,12 @@ took 120 periods, the last two the 60 of CI.
      - 4.4 ps
      - 7.7 ps
      - 4.3 ps
+   * - With the limiter, extracted core, 60 periods
+     - 4.0 ps
+     - 3.7 ps
+     - 2.3 ps
+     - 8.2 ps
+     - 4.1 ps
 
 The floor with the logic idle was 1 to 1.2 ps in every run. That was the
 rounding of each edge to the six digits that meas keeps, 1 ps after 1 µs (see
@@ -265,6 +271,11 @@ amp_supply, 20 Ω of metal1 with an nfet gate decap of about 48 pF, and the
 last row of the first table is that circuit (``signoff sim
 signoff/devglass.toml bounce --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``), with
 34, 21, 27, 38 and 40 mV of bounce. amp_supply is a schematic, not drawn yet.
+
+With the limiter (last row of the first table) the spread falls at every
+corner but ff_cold, where it rises to 8.2 ps (7.6 ps in the CI run of
+1b2d096). The smaller swing gives a shallower DM slope at each zero crossing. The floor with the
+logic idle reads 0.08 to 0.69 ps (0.69 at ff_cold).
 
 Edge step
 ---------
@@ -315,11 +326,11 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1``, extracted core):
      - −0.026
      - −0.034
    * - DM, vss step, no limiter
-     - −0.01
-     - −0.06
-     -
-     -
-     -
+     - −0.0001
+     - −0.0004
+     - −0.0002
+     - −0.0001
+     - −0.0002
    * - DM, vss step, limiter of W 16 µm
      - 0.0001
      - 0.0000
@@ -330,7 +341,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1``, extracted core):
      - −0.46
      - −1.76
      - −0.882
-     -
+     - −0.217
      - −0.139
    * - clk, vdd step, limiter of W 16 µm
      - 0.004
@@ -338,6 +349,12 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1``, extracted core):
      - −0.212
      - −0.019
      - 0.023
+   * - clk, vss step, no limiter
+     - 0.0010
+     - −0.0075
+     - −0.0057
+     - 0.0000
+     - 0.0006
    * - clk, vss step, limiter of W 16 µm
      - 0.0008
      - 0.0013
@@ -347,11 +364,18 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1``, extracted core):
 
 At 70 µA the limiter holds the DM swing at ±0.87 to ±0.97 V over the corners,
 against ±1.43 V (ss_hot) and ±1.57 V (ff_hot) before, and the DM delay settles
-to within 0.3 ps four periods after each step. Its
-cost shows at the 20 µA preset of the drift rows. osc at ss_hot read +0.907 %
-with the 4 µm limiter and +0.836 % with the 16 µm one, about 6 % of loop gain,
-and ff_cold read +0.537 % with or without it. A wider or lvt limiter would
+to within 0.3 ps four periods after each step. Its cost shows at the 20 µA
+preset of the drift rows. osc at ss_hot read +0.907 % with the 4 µm limiter
+and +0.836 % with the 16 µm one, about 6 % of loop gain, and ff_cold read
++0.537 % with or without it. A wider or lvt limiter would
 take more gain where the level control is meant to work.
+
+The vdd figures at tt and ss_cold without the limiter are from the first runs
+of the bench, which also read −0.01 (tt) and −0.06 ps/mV (ss_cold) of DM shift
+for a vss step. Rerun on the same commit, the vss step reads under 0.001 ps/mV
+at every corner, as in the table. We have not traced that difference. Either
+way the vss share is small, because the amplifier and its supply ride on vss
+together.
 
 The ss corners keep −0.14 ps/mV. There the loads' Vdsat of about 0.3 V leaves
 less clean upswing above the common mode than the swing at the 20 µA preset,

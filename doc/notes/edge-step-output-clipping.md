@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The edge step testbench (real disk, 70 µA preset, vdd stepped by 50 mV for 20 periods) moved the DM zero crossing of the outputs against the disk current by −0.52 ps/mV at tt, −1.04 at ss_cold, −0.79 at ss_hot and −0.20 at ff_cold and ff_hot. A step of vss, with vdd riding on it, moved it by only −0.01 ps/mV at tt and −0.06 at ss_cold.
+The edge step testbench (real disk, 70 µA preset, vdd stepped by 50 mV for 20 periods) moved the DM zero crossing of the outputs against the disk current by −0.52 ps/mV at tt, −1.04 at ss_cold, −0.79 at ss_hot and −0.20 at ff_cold and ff_hot. A step of vss, with vdd riding on it, moved it by under 0.001 ps/mV at every corner (−0.01 and −0.06 ps/mV at tt and ss_cold in the bench's first runs).
 
 ## Cause
 
