@@ -365,9 +365,9 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1``, extracted core):
 At 70 µA the limiter holds the DM swing at ±0.87 to ±0.97 V over the corners,
 against ±1.43 V (ss_hot) and ±1.57 V (ff_hot) before, and the DM delay settles
 to within 0.3 ps four periods after each step. Its cost shows at the 20 µA
-preset of the drift rows. osc at ss_hot read +0.907 % with the 4 µm limiter
-and +0.836 % with the 16 µm one, about 6 % of loop gain, and ff_cold read
-+0.537 % with or without it. A wider or lvt limiter would
+preset of the drift rows. osc at ss_hot read +0.938 % without the limiter,
++0.907 % with the 4 µm one and +0.836 % with the 16 µm one, about 6 % of
+loop gain, and ff_cold read +0.537 % with or without it. A wider or lvt limiter would
 take more gain where the level control is meant to work.
 
 The vdd figures at tt and ss_cold without the limiter are from the first runs

@@ -20,6 +20,6 @@ A limiter leaf across outp and outn: two nfet_01v8 diodes (W 16 µm, L 0.15 µm)
 | W 4 µm | −0.16 | −0.34 | −0.37 | | |
 | W 16 µm | −0.04 | −0.15 | −0.14 | −0.03 | −0.03 |
 
-Figures are the DM share in ps/mV for a vdd step (`signoff sim signoff/devglass.toml edge_step`, extracted core). The 4 µm rows ran on a copy of the upper level. The 16 µm limiter costs some loop gain at the 20 µA preset of the drift rows where that swing is largest. At ss_hot osc reads +0.836 % of drift, an implied loop gain of 2.15 against 2.28 in AC (about 6 %), and +0.907 % with the 4 µm limiter. At ff_cold it reads +0.537 % with or without it. A wider or lvt device would take more. Note that the oscillator now settles at 37 to 44 µA of motional current (osc's operating current, ss_hot to ff_cold) instead of 54 to 77 µA, inside the 20 to 40 µA range that the level control will regulate, so near 40 µA the control will share the work with the limiter.
+Figures are the DM share in ps/mV for a vdd step (`signoff sim signoff/devglass.toml edge_step`, extracted core). The 4 µm rows ran on a copy of the upper level. The 16 µm limiter costs some loop gain at the 20 µA preset of the drift rows where that swing is largest. At ss_hot osc reads +0.836 % of drift, an implied loop gain of 2.15 against 2.29 without the limiter (+0.938 %), about 6 % less, and +0.907 % with the 4 µm limiter. At ff_cold it reads +0.537 % with or without it. A wider or lvt device would take more. Note that the oscillator now settles at 37 to 44 µA of motional current (osc's operating current, ss_hot to ff_cold) instead of 54 to 77 µA, inside the 20 to 40 µA range that the level control will regulate, so near 40 µA the control will share the work with the limiter.
 
 The ss corners still read about −0.14 ps/mV. There the loads' Vdsat leaves only about 0.3 V of clean upswing above the common mode, less than the swing at the 20 µA preset, so no limiter that spares the drift rows keeps the loads out of triode. Only a supply that holds still against vss removes the rest. A regulator from vdd would have to keep vdd_amp 0.45 V above the common mode of every psrr seed at 1.62 V, where it sits only 0.56 V above it at the worst seed today, which leaves about 0.1 V for its pass device. We did not build one.
