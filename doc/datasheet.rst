@@ -17,7 +17,8 @@ inputs are virtual grounds, and the output is taken from the opposite side for
 zero phase. A CMFB on res_high_po dividers holds the output common mode. Every
 mirror gate line is bypassed by MIM capacitance to the rail that its mirror
 references, so above the gm/C pole of each line the currents ignore supply
-ripple. The squarer uses the same idea for its edges and runs from a local
+ripple. The squarer carries the zero crossing through resistor-loaded pairs,
+so its timing does not follow its bias current or vdd, and it runs from a local
 supply filtered through 200 Ω and 5.4 pF. The amplifier, its CMFB and its
 bias run from a local supply too, fed through 20 Ω with about 48 pF of gate
 decap, so that the logic's ringing on the shared rail stays out of the clipped

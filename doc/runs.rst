@@ -266,6 +266,102 @@ last row of the first table is that circuit (``signoff sim
 signoff/devglass.toml bounce --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``), with
 34, 21, 27, 38 and 40 mV of bounce. amp_supply is a schematic, not drawn yet.
 
+Slow supply step
+----------------
+
+``benches/edge_step.sp`` runs the whole oscillator with the real disk preset at
+70 µA, steps vdd (or vss, with vdd riding on it) by 50 mV and back, and
+``benches/edge_delay.py`` prints the delay change of the clk edge and of the DM
+output zero crossing from the disk current, per mV. The squarer's share is the
+difference. The runs were ``signoff sim signoff/devglass.toml edge_step --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1 -j 1`` on the extracted core,
+before and after the squarer was rebuilt around resistor-loaded pairs (see the
+design note on the squarer and a slow supply step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - clk, vdd step, old squarer
+     - −0.430 ps/mV
+     - −1.621 ps/mV
+     - −0.882 ps/mV
+     - −0.217 ps/mV
+     - −0.139 ps/mV
+   * - DM output, vdd step, old squarer
+     - −0.507 ps/mV
+     - −1.000 ps/mV
+     - −0.793 ps/mV
+     - −0.197 ps/mV
+     - −0.200 ps/mV
+   * - Squarer share, vdd step, old squarer
+     - +0.077 ps/mV
+     - −0.621 ps/mV
+     - −0.089 ps/mV
+     - −0.020 ps/mV
+     - +0.061 ps/mV
+   * - clk, vdd step, rebuilt squarer
+     - −0.559 ps/mV
+     - −1.227 ps/mV
+     - −0.876 ps/mV
+     - −0.250 ps/mV
+     - −0.201 ps/mV
+   * - DM output, vdd step, rebuilt squarer
+     - −0.504 ps/mV
+     - −0.998 ps/mV
+     - −0.791 ps/mV
+     - −0.190 ps/mV
+     - −0.196 ps/mV
+   * - Squarer share, vdd step, rebuilt squarer
+     - −0.054 ps/mV
+     - −0.228 ps/mV
+     - −0.085 ps/mV
+     - −0.060 ps/mV
+     - −0.006 ps/mV
+   * - clk, vss step, old squarer
+     - +0.001 ps/mV
+     - −0.008 ps/mV
+     - −0.006 ps/mV
+     - +0.000 ps/mV
+     - +0.001 ps/mV
+   * - clk, vss step, rebuilt squarer
+     - +0.000 ps/mV
+     - −0.000 ps/mV
+     - −0.000 ps/mV
+     - +0.000 ps/mV
+     - −0.000 ps/mV
+   * - Squarer delay, old squarer
+     - 0.932 ns
+     - 0.954 ns
+     - 0.980 ns
+     - 0.867 ns
+     - 0.965 ns
+   * - Squarer delay, rebuilt squarer
+     - 0.413 ns
+     - 0.436 ns
+     - 0.523 ns
+     - 0.263 ns
+     - 0.402 ns
+
+The DM output's own shift sets the edge_vdd row, and it is the amplifier's.
+With the rebuilt squarer the share settles within three disk periods of the
+end of the ramp at tt. At ss_cold about −10 ps of the −11.4 ps comes within three periods
+and the rest over 300 ns, which is vbn_sq's drift through the line nfet. The
+ten runs took 1,642 s before and 1,560 s after, one at a time.
+
+The squarer alone (``signoff sim signoff/devglass.toml squarer_step``, 11 s a
+run) reads less than the whole circuit, −0.015 ps/mV at tt and −0.054 at
+ss_cold, because its drive follows the supply as the amplifier does at tt (27 mV
+of swing and 12 mV of common mode per 50 mV) and its bias does not move. At
+ss_cold the amplifier's swing follows vdd by 46 mV and its common mode by 21 mV
+per 50 mV, and the bias current by about 4 %, which the bench's amp_track,
+cm_track and bias_track parameters can set.
+
 Linear edge at ff_cold
 ----------------------
 

@@ -13,10 +13,12 @@ sense electrodes on inp and inn, so both inputs are virtual grounds and the
 transresistance is about 2 Rf. Every mirror's gate line is bypassed by MIM
 capacitance to the rail that the mirror references. Above the gm/C pole of each
 line the gates follow their own rail, so the currents ignore supply ripple.
-The squarer uses the same idea for its edges: its currents come from lines
-referenced to their own rail, its thresholds are nfet thresholds to vss, and it
-runs from a local supply filtered through 200 Ω and 5.4 pF, so the clock edges
-move little when the chip's logic bounces the shared supply.
+The squarer carries the zero crossing through pfet pairs with resistor loads
+to vss and a converter held about its mirror diode by a resistor, so its timing
+is set by resistors and capacitors rather than by its bias current or by vdd.
+It runs from a local supply filtered through 200 Ω and 5.4 pF, so the clock
+edges move little when the chip's logic bounces the shared supply or steps it
+slowly.
 
 ```
               +-------------- disk (bench model) ---------------+

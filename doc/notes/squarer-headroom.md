@@ -21,3 +21,5 @@ The MIM top plate faces the amplifier so that its bottom-plate parasitic loads t
 ## Later
 
 The squarer was rebuilt to make its edges insensitive to the supply (see the note on the squarer and supply bounce). The tail is now a pfet from the local supply, with 0.28 V across it against a Vdsat of 0.20 V at ss_cold, so the headroom problem above is gone.
+
+The squarer was rebuilt once more for slow supply steps (see the note on the squarer and a slow supply step). Its pairs now have resistor loads to vss, so their drains sit between vss and 0.8 V and the tails keep about 0.3 V at ss_cold. A tail near the edge of saturation no longer moves the edges, because the zero crossing of a resistor-loaded pair does not depend on its tail current.

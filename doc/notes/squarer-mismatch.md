@@ -15,3 +15,5 @@ Not fixed. A larger pair costs input capacitance through the 100 fF coupling cap
 ## Later
 
 The squarer was rebuilt to make its edges insensitive to the supply (see the note on the squarer and supply bounce). The input pair is now a pfet_01v8_lvt pair of W=4 L=0.35, 2.3 times the gate area of the old nfet pair, so its offset should be about two thirds of what is quoted above. The duty over mismatch seeds has been rerun at the crossings (see the runs document).
+
+In the rebuild for slow supply steps (see the note on the squarer and a slow supply step) the input pair kept its size, and a second pair and a converter with resistor loads follow it. Their offset adds to the input pair's after a gain of about 2, and the duty over mismatch seeds has not been rerun for this circuit.

@@ -20,3 +20,7 @@ The squarer was rebuilt so that no edge depends on vdd:
 - the pfet line is a diode on a local supply, vdd_sq, fed from vdd through 200 Ω with 5.4 pF to vss, which takes the fast edges out.
 
 The squarer alone now reads 3 to 5 ps over the corners under the same square bounce, and the whole circuit 7 to 8.3 ps (the amplifier's own share). The pfet pair also moved the tail headroom problem: the tail is now a pfet from vdd_sq, and it keeps 0.28 V against a Vdsat of 0.20 V at ss_cold.
+
+## Later
+
+A slow step of vdd still moved these edges, through the bias current (see the note on the squarer and a slow supply step), and the squarer was rebuilt around resistor-loaded pairs. vdd_sq and its filter are unchanged.
