@@ -362,6 +362,67 @@ ss_cold the amplifier's swing follows vdd by 46 mV and its common mode by 21 mV
 per 50 mV, and the bias current by about 4 %, which the bench's amp_track,
 cm_track and bias_track parameters can set.
 
+The other rows that the squarer bears on, on the same netlists, before and
+after the rebuild, each at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff
+sim`` of each bench at the five corners, testmode at tt and ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old squarer
+     - Rebuilt squarer
+   * - Squarer duty, 0.1 V, 0.55 V CM, 61 MHz
+     - 48.75, 51.54, 49.01, 48.73, 46.01 %
+     - 49.77, 50.37, 49.79, 49.66, 51.43 %
+   * - Squarer duty, 0.8 V, 0.9 V CM, 61 MHz
+     - 50.30, 52.18, 50.65, 50.13, 48.59 %
+     - 50.90, 51.38, 51.43, 50.51, 50.91 %
+   * - Squarer duty, 0.1 V, 50.3 MHz
+     - 49.03, 51.35, 49.23, 49.01, 46.46 %
+     - 49.49, 50.06, 49.34, 49.51, 51.14 %
+   * - Squarer duty after en rises
+     - 50.26, 52.11, 50.55, 50.12, 48.58 %
+     - 50.90, 51.38, 51.43, 50.51, 50.91 %
+   * - Capacitance the squarer adds to an output
+     - 8.12, 8.81, 8.75, 7.72, 8.71 fF
+     - 10.37, 10.56, 10.92, 10.14, 10.65 fF
+   * - clk swing with no input
+     - 0 mV at every corner
+     - 0 mV at every corner
+   * - clk level with no input
+     - 18.8, 19.6, 22.1, 15.2 mV from vdd, 15.6 mV
+     - 181, 150, 256, 142, 386 mV
+   * - Standby current
+     - 0.003, 0.000, 0.010, 0.001, 0.53 µA
+     - 0.028, 0.000, 0.092, 0.002, 3.97 µA
+   * - Highest clk voltage with en low
+     - under 0.1 µV
+     - 0.006 mV, 0.000, 0.027 mV, 0.000, 0.81 mV
+   * - Whole-circuit duty (osc)
+     - 52.7 % worst, at ss_cold (CI run of 1b2d096)
+     - 51.24, 51.78, 51.67, 50.89, 50.76 %
+   * - clk period spread under bounce
+     - 4.4 to 7.6 ps (CI run of 1b2d096)
+     - 5.86, 4.91, 4.59, 5.17, 5.61 ps
+   * - Same with the logic idle
+     - 0.14 to 1.15 ps (CI run of 1b2d096)
+     - 0.23, 0.25, 0.19, 0.16, 0.19 ps
+   * - TEST count error, tt and ss_cold
+     - 0.52 counts (CI run of 1b2d096)
+     - 0.52, 0.52 counts
+   * - Power at tt
+     - 2.99 mW (CI run of 1b2d096)
+     - 3.34 mW
+
+With no input the rebuilt squarer rests at its low level, which sits above vss
+because M7's line current stays on against the output nfet (see the design note
+on the squarer's resting level). The runs took, one at a time: squarer_duty,
+squarer_input, squarer_idle, squarer_enable and standby 529 s before and 595 s
+after, bounce with its idle runs 2,683 s, osc 1,560 s, testmode 401 s and power
+48 s after (the CI run of 1b2d096 took 2,895, 1,575, 1,075 for five corners and
+347 s).
+
 Linear edge at ff_cold
 ----------------------
 

@@ -38,6 +38,8 @@ The squarer was rebuilt so that its timing up to the last stage is set by resist
 
 On the squarer alone the share is now −0.054 ps/mV at ss_cold, −0.036 at ff_cold, −0.015 at tt and +0.001 at ff_hot with a steady bias, and −0.13 ps/mV at the corners with bias_track 0.8. The delay fell from 1.0 to 0.42 ns (0.57 ns with the input's own RC).
 
-In the whole circuit the share is now −0.054 ps/mV at tt, −0.228 at ss_cold, −0.085 at ss_hot, −0.060 at ff_cold and −0.006 at ff_hot, and the squarer's delay 0.26 to 0.52 ns. At ss_cold about −10 ps of the −11.4 ps per 50 mV comes within three disk periods and the rest over 300 ns, where the old squarer drifted by −17 ps after −16 ps at once. The vss step still reads under 0.001 ps/mV. The squarer alone reads less than this because its drive follows the supply as the amplifier's does at tt, while at ss_cold the amplifier's swing follows vdd nearly twice as much (46 mV and 21 mV of common mode per 50 mV). The runs document has the table.
+In the whole circuit the share is now −0.054 ps/mV at tt, −0.228 at ss_cold, −0.085 at ss_hot, −0.060 at ff_cold and −0.006 at ff_hot, and the squarer's delay 0.26 to 0.52 ns. At ss_cold about −10 ps of the −11.4 ps per 50 mV comes within three disk periods and the rest over 300 ns, where the old squarer drifted by −17 ps after −16 ps at once. The vss step still reads under 0.001 ps/mV. The squarer alone reads less than this because its drive follows the supply as the amplifier's does at tt, while at ss_cold the amplifier's swing follows vdd nearly twice as much (46 mV and 21 mV of common mode per 50 mV). On the squarer alone at ss_cold, with the drive following vdd by 46 mV of swing and 21 mV of common mode and bias_track at 0.8, the share reads −0.144 ps/mV, so about −0.08 ps/mV of the whole-circuit figure has not been traced yet. The runs document has the table.
 
-Two other back ends were tried and dropped. Three CMOS inverters after drop read −22 ps per 50 mV at ss_cold, because at −40 C and 1.55 V each inverter's delay falls by about 1.3 % per 10 mV. Switching the clk current source with a pfet gated by drop lost its share of the pull-up at the moment it matters and read −0.34 ps/mV at ss_cold.
+The rebuild costs some margin elsewhere. The squarer alone draws 3.4 µA at ff_hot with en low, most likely the subthreshold leakage of its lvt pfets (not checked device by device), so the standby current there rose from 0.53 to 3.97 µA against its 5 µA, and power at tt rose from 2.99 to 3.34 mW.
+
+Two other back ends were tried and dropped. Three CMOS inverters after drop read −22 ps per 50 mV at ss_cold, because at −40 C and 1.55 V each inverter's delay falls by about 1.5 % per 10 mV. Switching the clk current source with a pfet gated by drop lost its share of the pull-up at the moment it matters and read −0.34 ps/mV at ss_cold.

@@ -15,3 +15,5 @@ M16 and M17 add a quarter of the M3 current to the pull-up while clk is high, an
 ## Later
 
 The squarer was rebuilt to make its edges insensitive to the supply (see the note on the squarer and supply bounce). Its hysteresis works the same way: a quarter of a line unit (M9, M10) pulls compare up while clk is high and a quarter of a vbn_sq unit (M11, M12) pulls it down while clk is low. clk still rests at a rail with no input at every corner.
+
+In the rebuild for slow supply steps (see the note on the squarer and a slow supply step) M9 to M12 act on compare in the same way, switched by drop. clk still holds still with no input (0 mV of swing at every corner), but it now rests at its low level of 0.14 to 0.39 V rather than at vss, because the 24 line units of M7 stay on against the output nfet. That is a valid low for the clkbuf_4. It costs up to 0.6 mA at rest, and it is the next thing to improve in this stage.
