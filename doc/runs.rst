@@ -297,11 +297,23 @@ clipped outputs, where the loads enter triode (see the design note on DM edges
 and output clipping). The limiter, two nfet diodes across the outputs, moved
 it as follows (``signoff sim signoff/devglass.toml edge_step --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1``, extracted core):
+Slow supply step
+----------------
+
+``benches/edge_step.sp`` runs the whole oscillator with the real disk preset at
+70 µA, steps vdd (or vss, with vdd riding on it) by 50 mV and back, and
+``benches/edge_delay.py`` prints the delay change of the clk edge and of the DM
+output zero crossing from the disk current, per mV. The squarer's share is the
+difference. The runs were ``signoff sim signoff/devglass.toml edge_step --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1 -j 1`` on the extracted core,
+before and after the squarer was rebuilt around resistor-loaded pairs (see the
+design note on the squarer and a slow supply step).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (ps/mV)
+   * - Figure
      - tt
      - ss_cold
      - ss_hot
@@ -381,6 +393,141 @@ The ss corners keep −0.14 ps/mV. There the loads' Vdsat of about 0.3 V leaves
 less clean upswing above the common mode than the swing at the 20 µA preset,
 so any limiter that spares the drift rows still lets the tops into triode.
 The clk share at ss_cold (−0.68 ps/mV) is mostly the squarer's.
+   * - clk, vdd step, old squarer
+     - −0.430 ps/mV
+     - −1.621 ps/mV
+     - −0.882 ps/mV
+     - −0.217 ps/mV
+     - −0.139 ps/mV
+   * - DM output, vdd step, old squarer
+     - −0.507 ps/mV
+     - −1.000 ps/mV
+     - −0.793 ps/mV
+     - −0.197 ps/mV
+     - −0.200 ps/mV
+   * - Squarer share, vdd step, old squarer
+     - +0.077 ps/mV
+     - −0.621 ps/mV
+     - −0.089 ps/mV
+     - −0.020 ps/mV
+     - +0.061 ps/mV
+   * - clk, vdd step, rebuilt squarer
+     - −0.559 ps/mV
+     - −1.227 ps/mV
+     - −0.876 ps/mV
+     - −0.250 ps/mV
+     - −0.201 ps/mV
+   * - DM output, vdd step, rebuilt squarer
+     - −0.504 ps/mV
+     - −0.998 ps/mV
+     - −0.791 ps/mV
+     - −0.190 ps/mV
+     - −0.196 ps/mV
+   * - Squarer share, vdd step, rebuilt squarer
+     - −0.054 ps/mV
+     - −0.228 ps/mV
+     - −0.085 ps/mV
+     - −0.060 ps/mV
+     - −0.006 ps/mV
+   * - clk, vss step, old squarer
+     - +0.001 ps/mV
+     - −0.008 ps/mV
+     - −0.006 ps/mV
+     - +0.000 ps/mV
+     - +0.001 ps/mV
+   * - clk, vss step, rebuilt squarer
+     - +0.000 ps/mV
+     - −0.000 ps/mV
+     - −0.000 ps/mV
+     - +0.000 ps/mV
+     - −0.000 ps/mV
+   * - Squarer delay, old squarer
+     - 0.932 ns
+     - 0.954 ns
+     - 0.980 ns
+     - 0.867 ns
+     - 0.965 ns
+   * - Squarer delay, rebuilt squarer
+     - 0.413 ns
+     - 0.436 ns
+     - 0.523 ns
+     - 0.263 ns
+     - 0.402 ns
+
+The DM output's own shift sets the edge_vdd row, and it is the amplifier's.
+With the rebuilt squarer the share settles within three disk periods of the
+end of the ramp at tt. At ss_cold about −10 ps of the −11.4 ps comes within three periods
+and the rest over 300 ns, which is vbn_sq's drift through the line nfet. The
+ten runs took 1,642 s before and 1,560 s after, one at a time.
+
+The squarer alone (``signoff sim signoff/devglass.toml squarer_step``, 11 s a
+run) reads less than the whole circuit, −0.015 ps/mV at tt and −0.054 at
+ss_cold, because its drive follows the supply as the amplifier does at tt (27 mV
+of swing and 12 mV of common mode per 50 mV) and its bias does not move. At
+ss_cold the amplifier's swing follows vdd by 46 mV and its common mode by 21 mV
+per 50 mV, and the bias current by about 4 %, which the bench's amp_track,
+cm_track and bias_track parameters can set.
+
+The other rows that the squarer bears on, on the same netlists, before and
+after the rebuild, each at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff
+sim`` of each bench at the five corners, testmode at tt and ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old squarer
+     - Rebuilt squarer
+   * - Squarer duty, 0.1 V, 0.55 V CM, 61 MHz
+     - 48.75, 51.54, 49.01, 48.73, 46.01 %
+     - 49.77, 50.37, 49.79, 49.66, 51.43 %
+   * - Squarer duty, 0.8 V, 0.9 V CM, 61 MHz
+     - 50.30, 52.18, 50.65, 50.13, 48.59 %
+     - 50.90, 51.38, 51.43, 50.51, 50.91 %
+   * - Squarer duty, 0.1 V, 50.3 MHz
+     - 49.03, 51.35, 49.23, 49.01, 46.46 %
+     - 49.49, 50.06, 49.34, 49.51, 51.14 %
+   * - Squarer duty after en rises
+     - 50.26, 52.11, 50.55, 50.12, 48.58 %
+     - 50.90, 51.38, 51.43, 50.51, 50.91 %
+   * - Capacitance the squarer adds to an output
+     - 8.12, 8.81, 8.75, 7.72, 8.71 fF
+     - 10.37, 10.56, 10.92, 10.14, 10.65 fF
+   * - clk swing with no input
+     - 0 mV at every corner
+     - 0 mV at every corner
+   * - clk level with no input
+     - 18.8, 19.6, 22.1, 15.2 mV from vdd, 15.6 mV
+     - 181, 150, 256, 142, 386 mV
+   * - Standby current
+     - 0.003, 0.000, 0.010, 0.001, 0.53 µA
+     - 0.028, 0.000, 0.092, 0.002, 3.97 µA
+   * - Highest clk voltage with en low
+     - under 0.1 µV
+     - 0.006 mV, 0.000, 0.027 mV, 0.000, 0.81 mV
+   * - Whole-circuit duty (osc)
+     - 52.7 % worst, at ss_cold (CI run of 1b2d096)
+     - 51.24, 51.78, 51.67, 50.89, 50.76 %
+   * - clk period spread under bounce
+     - 4.4 to 7.6 ps (CI run of 1b2d096)
+     - 5.86, 4.91, 4.59, 5.17, 5.61 ps
+   * - Same with the logic idle
+     - 0.14 to 1.15 ps (CI run of 1b2d096)
+     - 0.23, 0.25, 0.19, 0.16, 0.19 ps
+   * - TEST count error, tt and ss_cold
+     - 0.52 counts (CI run of 1b2d096)
+     - 0.52, 0.52 counts
+   * - Power at tt
+     - 2.99 mW (CI run of 1b2d096)
+     - 3.34 mW
+
+With no input the rebuilt squarer rests at its low level, which sits above vss
+because M7's line current stays on against the output nfet (see the design note
+on the squarer's resting level). The runs took, one at a time: squarer_duty,
+squarer_input, squarer_idle, squarer_enable and standby 529 s before and 595 s
+after, bounce with its idle runs 2,683 s, osc 1,560 s, testmode 401 s and power
+48 s after (the CI run of 1b2d096 took 2,895, 1,575, 1,075 for five corners and
+347 s).
 
 Linear edge at ff_cold
 ----------------------

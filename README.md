@@ -21,6 +21,12 @@ At the operating amplitude the outputs clip, and a limiter of two nfet diodes
 across outp and outn takes the excess near 0.95 V of DM swing, so the tops stay
 below the loads' triode region and a slow step of vdd moves the zero crossings
 little.
+The squarer carries the zero crossing through pfet pairs with resistor loads
+to vss and a converter held about its mirror diode by a resistor, so its timing
+is set by resistors and capacitors rather than by its bias current or by vdd.
+It runs from a local supply filtered through 200 Ω and 5.4 pF, so the clock
+edges move little when the chip's logic bounces the shared supply or steps it
+slowly.
 
 ```
               +-------------- disk (bench model) ---------------+
