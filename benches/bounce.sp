@@ -44,7 +44,7 @@ Xdut vdd vss iref en test test_pad vlevel inp inn outp outn clk devglass
 Xpads outp outn inp inn vss pads
 Xdisk outp outn inp inn disk ipre={ipre}
 Xload vdd vss clk clkload
-.param ipre=70u
+.param ipre=40u
 .save v(clk) v(vdd) v(supply)
 
 * 60 periods after 12 of settling from the preset. At ss_hot the idle spread

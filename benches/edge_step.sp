@@ -33,7 +33,7 @@ Xdut vdd vss iref en test test_pad vlevel inp inn outp outn clk devglass
 Xpads outp outn inp inn 0 pads
 Xdisk outp outn inp inn disk ipre={ipre}
 Xload vdd vss clk clkload
-.param ipre=70u
+.param ipre=40u
 .save i(v.xdisk.vsense) v(clk) v(vdd) v(vss) v(outp) v(outn)
 
 * Real Q, so the disk current is the phase reference for the whole run.

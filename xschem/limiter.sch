@@ -9,13 +9,13 @@ C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -200 -360 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} -200 -320 0 0 {name=p3 lab=vss}
 T {At the operating amplitude the outputs clipped on vdd_amp, so a slow step of vdd moved
-their zero crossings. These diodes take the amplifier's excess current at about 0.95 V
+their zero crossings. These diodes take the amplifier's excess current near 0.9 V
 differential instead, a level set by nfet thresholds to the common mode. At rest they
 carry nothing.} -200 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=M1
 L=0.15
-W=16
-nf=1
+W=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 80 -400 0 0 {name=p4 lab=outp}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=p5 lab=outp}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=p6 lab=outn}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=p7 lab=vss}
-T {regular vt, one 16 um finger; lvt or a wider device costs more than the 6 % of loop gain this one takes at the 20 uA preset (ss_hot, 0.86 V)} 40 -340 0 0 0.2 0.2 {}
+T {regular vt, two 16 um fingers; W 32 takes a quarter off the DM shift of a slow vdd step that 16 left at ss_cold, for about 9 % of loop gain at the 20 uA preset at ss_hot; lvt conducts at that preset's swing} 40 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M2
 L=0.15
-W=16
-nf=1
+W=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
