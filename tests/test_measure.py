@@ -71,6 +71,13 @@ def test_squarer_edges_of_a_known_clock(spice):
     assert run.figure("amplitude_v") == pytest.approx(0.5, rel=1e-3)
 
 
+def test_squarer_edge_ahead_of_its_crossing(spice):
+    # an offset larger than the input's slope allows brings the falling edge early
+    run = spice.run("squarer_edges_early.sp")
+    assert run.figure("rise_ns") == pytest.approx(1.0, abs=0.002)
+    assert run.figure("fall_ns") == pytest.approx(-0.5, abs=0.002)
+
+
 # Period spread
 
 @pytest.mark.parametrize("case", ["spread_alternating.sp", "spread_alternating_reversed.sp"])
