@@ -80,21 +80,29 @@ logic: rtl model/devglass_tt.par
 flow:
 	bash flow/run.sh
 
-# Datasheet plots, from runs of their own
+# Datasheet plots. The corner figures and the edge step come from the sign-off
+# run that the datasheet quotes (SIGNOFF_RUN, named by SIGNOFF_NAME), the
+# transresistance sweep, the duty seeds and the model's growth from runs of
+# their own.
+SIGNOFF_RUN ?= build/signoff/devglass
+SIGNOFF_NAME ?=
 GROWTH_TB := iverilog -g2012 -Wall -Wno-timescale -s model_tb -o build/plots/growth/growth.vvp \
   -P 'model_tb.MODE="growth"' -P 'model_tb.PARAMETERS="model/devglass_tt.par"' \
   -P model_tb.START_AT_AMPLITUDE=0 -P model_tb.EN_RISE_NS=1000 -P model_tb.CYCLES=2000000 \
   -P model_tb.ENVELOPE_EVERY=5000 benches/model/model_tb.sv model/devglass_model.sv rtl/devglass_count.sv
 
 plots: layout
+	@test -n "$(SIGNOFF_NAME)" || { echo "plots: SIGNOFF_NAME must name the sign-off run in $(SIGNOFF_RUN)"; exit 1; }
+	@test -f $(SIGNOFF_RUN)/report.json || { echo "plots: no sign-off run in $(SIGNOFF_RUN)"; exit 1; }
 	$(PYTHON_EXE) doc/plot_layout.py
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
-	signoff sim $(CONFIG) loopgain rt_sweep osc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/plots/corners
+	signoff sim $(CONFIG) rt_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/plots/corners
 	signoff sim crossings/devglass.toml osc --corner tt --samples 8 -j 8 --out build/plots/duty_seeds
 	mkdir -p build/plots/growth
 	$(GROWTH_TB)
 	vvp -n build/plots/growth/growth.vvp > build/plots/growth/growth.log
-	python3 doc/plot_datasheet.py
+	SIGNOFF_RUN=$(SIGNOFF_RUN) SIGNOFF_NAME="$(SIGNOFF_NAME)" \
+	  PLOTS_NAME="make plots at commit $$(git rev-parse --short HEAD)" python3 doc/plot_datasheet.py
 
 # README test command: unit tests, then every sign-off configuration
 check: netlist rtl layout unit signoff

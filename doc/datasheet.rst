@@ -23,9 +23,11 @@ supply filtered through 200 Ω and 5.4 pF. The amplifier, its CMFB and its
 bias run from a local supply too, fed through 20 Ω with about 48 pF of gate
 decap, so that the logic's ringing on the shared rail stays out of the clipped
 outputs and the clock edges. A limiter of two nfet diodes across the outputs
-holds the clipped DM swing near ±0.9 V, below the loads' triode region, so a
-slow step of vdd moves the zero crossings by at most 0.15 ps/mV. There is no
-trim.
+takes the excess current near ±0.9 V of DM swing, so the tops of the clipped
+outputs stay lower on the loads. A slow 50 mV step of vdd then moves the clock
+edges by at most 0.061 ps/mV at tt and the fast corners, and by 0.41 ps/mV at
+ss_cold, where the loads' headroom at 1.62 V leaves no room to do better (own
+rows, below). There is no trim.
 
 ::
 
@@ -109,11 +111,13 @@ every corner. The oscillator then grows from the disk's thermal motion with
 the time constant τ = −2Lx/(Re Zamp + Rx), about 0.6 ms at tt, so the clock
 reaches 90 % of its amplitude after 7 to 13 ms (model, below). At the operating
 amplitude the limiter holds the DM swing near ±0.9 V, the motional current
-settles at 37 to 44 µA, and the squarer's clock has a duty cycle within 49.5
-to 52.5 % at every corner.
+settles at 34 to 42 µA, and the squarer's clock has a duty cycle within 50.7
+to 51.8 % at every corner.
 
-With en low the IP draws at most 0.53 µA beside the reference's own current,
-and clk stays at vss.
+With en low the IP draws at most 3.97 µA beside the reference's own current
+(ff_hot, mostly the squarer's lvt devices), and clk stays at vss. With en high
+and no input the squarer rests with clk at its low level, 0.14 to 0.39 V above
+vss, because its output stage keeps a line current on against the output nfet.
 
 In TEST mode (test high, before bonding) the tester drives a tone into inp
 through the test mux, and the amplifier and squarer turn it into clk. With
@@ -126,26 +130,16 @@ Specification
 -------------
 
 Each figure is the worst over the five corners of the specification (and over
-the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean clone of commit 1b2d096 on 2026-12-23. The
-two bounce rows changed from the CI run of 3a53ac2, because their period
-spread is now measured in full precision. Every row of the two tables below was
-compared with the report of the CI run of ff2b317, which has the same code
-and the same figures where the two were compared: all agree to the digits
-shown, and the duty cycle, which read 52.74 % here since the run of c6c3a88,
-is 52.73 %. The
-sign-off run and the CI run of c6c3a88, with the benches as they were before
-the changes for CI time (runs document, section "Time of the whole-circuit
-benches"), gave the same figures within the last digit shown, except the
-settling time (44.9 µs) and the duty run's settling (0.013 %). The limiter
-came after these runs. In ``signoff sim`` runs with it, every row below is
-still met: the DM phase margin falls by about 1° (73.1° at ss_hot), the
-drift from 20 µA reads +0.537 % at ff_cold and +0.836 % at ss_hot, the duty
-49.49 to 52.53 %, the model's operating current is within 7.7 % of the
-transistors' (ss_hot) and the Leeson floor is −154.4 dBc/Hz (ff_hot), and
-supply rejection, noise, power and settling agree within the last digit shown. "Extracted core" means that tia_core, feedback, cmfb
-and bias_filter are simulated from their extracted layouts (capacitance only),
-while amp_supply, the squarer and the test mux are schematics and the routes
-between blocks are the estimates of the upper SPICE level.
+the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean
+clone of commit 35a3e7d on 2026-12-24, with the limiter and the rebuilt
+squarer. That run's sign-off failed on one planted fault, which the model's
+TEST path then stopped on (see the design note on the model and the
+swapped-feedback fault); the fix changes the model only where the TEST
+admittance is not a series RC, which it is in every run below. "Extracted
+core" means that tia_core, feedback, cmfb and bias_filter are simulated from
+their extracted layouts (capacitance only), while amp_supply, the limiter,
+the squarer and the test mux are schematics and the routes between blocks
+are the estimates of the upper SPICE level.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +152,7 @@ between blocks are the estimates of the upper SPICE level.
      - Source
    * - Loop gain at resonance, magnitude times cosine of phase
      - at least 1.3
-     - 1.711
+     - 1.713
      - ff_cold
      - extracted core
    * - Loop gain with the motional branch removed, at every zero-phase crossing
@@ -168,12 +162,12 @@ between blocks are the estimates of the upper SPICE level.
      - extracted core
    * - CMFB loop phase margin
      - at least 55°
-     - 97.0°
+     - 96.3°
      - ff_cold
      - extracted core
    * - Phase margin of the amplifier's own shunt-shunt loop
      - at least 45°
-     - 74.2°
+     - 72.3°
      - ss_hot
      - extracted core
    * - Supply-to-differential-output attenuation at 1 MHz, worst of 20 seeds at tt, ss_cold and ss_hot
@@ -193,18 +187,18 @@ between blocks are the estimates of the upper SPICE level.
      - extracted core
    * - Envelope drift over 300 cycles from the 20 µA preset, typical
      - at least 0 %
-     - +0.789 %
+     - +0.746 %
      - tt
      - extracted core
    * - The same, every corner
      - at least 0 %
-     - +0.537 %
-     - ff_cold
+     - +0.524 %
+     - ff_hot
      - extracted core
    * - Clock duty cycle, whole circuit
      - 45 to 55 %
-     - 49.54 to 52.73 %
-     - ss_cold (52.73)
+     - 50.74 to 51.73 %
+     - ss_cold (51.73)
      - extracted core
    * - Count in TEST mode, 16-cycle window, whole circuit with its logic
      - at most 1 count
@@ -213,8 +207,8 @@ between blocks are the estimates of the upper SPICE level.
      - extracted core
    * - Power with TEST off, oscillating, 1.8 V and 27 °C
      - at most 6 mW
-     - 2.99 mW
-     - ss_cold
+     - 3.41 mW
+     - ff
      - extracted core
    * - Bias and output CM settled to 1 % after the supply ramp
      - at most 100 µs
@@ -233,8 +227,8 @@ between blocks are the estimates of the upper SPICE level.
      - model
    * - Leeson phase-noise floor, stretch (an estimate)
      - at most −130 dBc/Hz
-     - −158.3 dBc/Hz, met
-     - ss_hot
+     - −153.8 dBc/Hz, met
+     - ff_hot
      - model, noise from the extracted core
    * - Self-checking logic bench and reset test in Icarus
      - 0 failures
@@ -261,7 +255,9 @@ Rows of our own
 ---------------
 
 Rows that the specification does not name but the design needs, all on the
-extracted core and all met, from the same run. The vbp ripple row reads
+extracted core, from the same run. All are met but the clk edge shift for a
+slow vdd step, which is met at tt and the fast corners and open at ss_cold
+and ss_hot (``signoff/pending``). The vbp ripple row reads
 against vdd_amp, the rail that the vbp mirror sits on since amp_supply was
 added. The drawn core's own rows (``signoff/core.toml``: each block alone)
 are met as well, in the same CI run.
@@ -274,14 +270,22 @@ are met as well, in the same CI run.
      - Limit
      - Figure
      - Worst at
+   * - clk edge shift against the disk current, slow 50 mV step of vdd
+     - ±0.2 ps/mV
+     - −0.407 ps/mV, not met (−0.061 at tt, −0.058 at ff_cold, −0.023 at ff_hot)
+     - ss_cold (and ss_hot, −0.229)
+   * - The same for a step of vss, vdd riding on it
+     - ±0.2 ps/mV
+     - −0.0008 ps/mV
+     - ss_cold
    * - clk period spread, peak-to-peak, with the logic bouncing the shared supply
      - at most 10 ps
-     - 7.6 ps (4.4 to 7.6)
+     - 2.49 ps (1.47 to 2.49)
      - ff_cold
    * - The same bench's spread with the logic idle, the measurement's floor
      - at most 2 ps
-     - 1.15 ps (0.14 to 1.15)
-     - ss_cold
+     - 0.24 ps (0.14 to 0.24)
+     - ff_hot
    * - vbn boost follower gate after start-up
      - at most 0.1 V
      - 10.6 mV
@@ -292,7 +296,11 @@ are met as well, in the same CI run.
      - ss_hot
    * - Model's operating motional current against the transistors', Q 100 in both
      - at most 15 %
-     - 5.2 %
+     - 8.7 %
+     - ss_hot
+   * - Model's small-signal loop gain against the transistors' broken loop
+     - at most 2 %
+     - 0.002 %
      - ss_hot
    * - Count on the model in TEST mode, 1024-cycle window, before bonding
      - at most 1 count
@@ -308,12 +316,12 @@ are met as well, in the same CI run.
      - tt, seed 3
    * - DM transresistance at 61 MHz, each psrr seed
      - at least 30 kΩ
-     - 37.1 kΩ
+     - 37.3 kΩ
      - tt, seed 10
    * - Amplitude change between two windows at the end of the duty run
      - ±1 %
-     - 0.077 %
-     - ff_cold
+     - 0.074 %
+     - ff_hot
    * - DM output shift from TEST off to TEST on, no tone
      - ±20 mV
      - 0.017 mV
@@ -324,32 +332,36 @@ are met as well, in the same CI run.
      - ff_hot
    * - Supply current with en low, the reference's own aside
      - at most 5 µA
-     - 0.53 µA
+     - 3.97 µA
      - ff_hot
    * - Highest clk voltage with en low
      - at most 0.1 V
-     - 38 nV
+     - 0.81 mV
      - ff_hot
    * - Squarer duty, 0.1 V peak, 0.55 V CM, 61 MHz
      - 45 to 55 %
-     - 46.01 %
+     - 51.43 %
      - ff_hot
    * - Squarer duty, 0.8 V peak, 0.9 V CM, 61 MHz
      - 45 to 55 %
-     - 52.18 %
-     - ss_cold
+     - 51.43 %
+     - ss_hot
    * - Squarer duty, 0.1 V peak, 50.3 MHz
      - 45 to 55 %
-     - 46.46 %
+     - 51.14 %
      - ff_hot
    * - Squarer duty after en rises
      - 45 to 55 %
-     - 52.11 %
-     - ss_cold
+     - 51.43 %
+     - ss_hot
+   * - Squarer input-referred offset, each of 20 seeds at tt, ss_cold and ss_hot
+     - ±100 mV
+     - +59.6 mV (−28.8 to +59.6)
+     - ss_hot, seed 15
    * - Capacitance the squarer adds to an output
      - at most 15 fF
-     - 8.81 fF
-     - ss_cold
+     - 10.9 fF
+     - ss_hot
    * - clk swing with no squarer input
      - at most 10 mV
      - 0 mV
@@ -388,24 +400,29 @@ Area and power
 
 The four drawn blocks take 0.0565 mm² (``signoff run signoff/core.toml``,
 the same day): bias_filter 51,398 µm², of which about 41,400 µm² is MIM, cmfb
-3,425 µm², tia_core 1,291 µm² and feedback 387 µm². Not drawn yet: the limiter, amp_supply,
+3,425 µm², tia_core 1,291 µm² and feedback 387 µm². Not drawn yet: the limiter (two
+16 µm by 0.15 µm nfet fingers each way), amp_supply,
 whose gate decap alone is 6,000 µm² and which could sit under the bias
 filter's MIM, the squarer (3,200 µm² of MIM) and the test mux (2,000 µm² of
 MIM). The count logic through the OpenROAD flow (sky130hd) has 3,166 µm² of
 standard cells on a die of 7,272 µm².
 
-Oscillating with TEST off at 1.8 V and 27 °C the IP draws 2.97 to 2.99 mW
+Oscillating with TEST off at 1.8 V and 27 °C the IP draws 3.28 to 3.41 mW
 over the five process corners (power bench, extracted core, with the disk at
 20 µA of motional current), counting the bench's 10 µA reference source and
-the clkbuf_4 load on clk, which share vdd in that bench. With en low it draws
-at most 0.53 µA beside the reference's own current.
+the clkbuf_4 load on clk, which share vdd in that bench. The rebuilt squarer
+takes about 0.35 mW more than the old one, mostly the line current of its
+output stage. With en low the IP draws at most 3.97 µA beside the
+reference's own current.
 
 Frequency pulling
 -----------------
 
 The amplifier's phase at the carrier moves the oscillation off the disk's
 series resonance by tan φ/(2Q). With the loop phase of the model at each
-corner (the model bench, parameters from the extracted core) and Q = 130,000:
+corner (the model bench in the CI run of 35a3e7d, parameters from the
+extracted core, the phase of the broken loop as the loopgain bench takes it)
+and Q = 130,000:
 
 .. list-table::
    :header-rows: 1
@@ -414,22 +431,22 @@ corner (the model bench, parameters from the extracted core) and Q = 130,000:
      - Loop phase
      - Pulling
    * - tt
-     - −25.5°
-     - −1.83 ppm
+     - −26.2°
+     - −1.89 ppm
    * - ss_cold
-     - −26.1°
-     - −1.88 ppm
+     - −26.9°
+     - −1.95 ppm
    * - ss_hot
-     - −29.3°
-     - −2.16 ppm
+     - −30.4°
+     - −2.26 ppm
    * - ff_cold
-     - −22.7°
-     - −1.61 ppm
+     - −23.1°
+     - −1.64 ppm
    * - ff_hot
-     - −25.6°
-     - −1.84 ppm
+     - −26.0°
+     - −1.88 ppm
 
-The spread over the corners, 0.53 ppm, is what the amplifier adds to the
+The spread over the corners, 0.62 ppm, is what the amplifier adds to the
 disk's own tolerance and drift.
 
 Model
@@ -449,29 +466,34 @@ one zero, fitted so that the output, held over the model's step, has exactly
 that phasor at 61 MHz. At large signal, Z21 and Z11 are scaled and turned by
 complex describing functions, which the bench measures as the fundamentals of
 v(outp,outn) and v(inp,inn) for a 61 MHz DM input current of 2 to 170 µA with
-Rx across the outputs. At tt the transresistance falls to 0.61 of its linear
-value at 80 µA and turns by 20°, while the input impedance roughly doubles. The disk is an LC state rotated exactly by ω0 h on each step of
+Rx across the outputs. At tt, with the limiter, the transresistance falls to
+0.59 of its linear value at 45 µA and to 0.29 at 80 µA, while the input
+impedance roughly doubles. The disk is an LC state rotated exactly by ω0 h on each step of
 256.148 ps (64 a cycle, a whole number of fs), loses exp(−π/Q) of its
 amplitude a cycle, and is driven by v(outp,outn) − v(inp,inn). The TEST path
-is a series RC fitted at 50.3 MHz. The squarer is a comparator on
+is fitted at 50.3 MHz (below). The squarer is a comparator on
 v(outp,outn). Each clk edge comes a fixed delay plus √(2A/S) after the output
 crosses the squarer's offset, where S is the output's slope there and A the
 overdrive area of that edge, and an edge that would need more than a quarter
 period is dropped. The model bench fits the offset, the two delays and the two
 areas to the transistor squarer driven at 0.1, 0.4 and 1.6 V peak DM (the
-squarer_offset bench's deck). At tt the offset is −13.1 mV, the delays 0.30 ns
-rising and 0.70 ns falling, and the areas 0.144 and 0.040 V·ns.
+squarer_offset bench's deck). At tt the offset is +4.4 mV, the delays 0.12 ns
+rising and 0.29 ns falling, and the areas 0.014 and 0.015 V·ns. The TEST path
+is a series RC wherever the measured admittance is one, which it is at every
+corner; an amplifier whose input has turned active, as under a swapped
+feedback, gives one that no RC makes, and the model then takes the path by
+its admittance at the tone frequency alone.
 
 After en rises the model waits the bias settling that the transistors show
-after an en step (21 to 34 µs), then grows from the disk's thermal amplitude,
+after an en step (21 to 39 µs), then grows from the disk's thermal amplitude,
 √(2kT/Lx). ``BONDED = 0`` removes the disk, and ``START_AT_AMPLITUDE`` starts
 the disk at the model's operating amplitude with the clock valid at once, for
 counts. vlevel above 0.1 V is flagged, because the level shunts are not
 characterised.
 
-The model bench at each corner, from ``signoff sim`` runs with the limiter in
-place (Q 130,000 unless said; the loopgain row is the transistors' AC figure,
-extracted core):
+The model bench at each corner, from the CI run of 35a3e7d (Q 130,000 unless
+said; the transistor rows are the model bench's own runs of the extracted
+core):
 
 .. list-table::
    :header-rows: 1
@@ -483,65 +505,77 @@ extracted core):
      - ff_cold
      - ff_hot
    * - Transresistance, model (kΩ)
-     - 38.33
-     - 42.21
-     - 44.71
-     - 31.70
-     - 33.51
+     - 38.42
+     - 42.32
+     - 44.86
+     - 31.75
+     - 33.59
    * - Transresistance, transistors with the bench's pads (kΩ)
-     - 38.31
-     - 42.19
-     - 44.69
-     - 31.69
-     - 33.50
+     - 38.41
+     - 42.30
+     - 44.85
+     - 31.74
+     - 33.57
    * - Loop gain, model (small signal)
-     - 2.10
-     - 2.34
-     - 2.39
-     - 1.75
-     - 1.79
-   * - Loop gain, loopgain bench
-     - 2.04
-     - 2.26
-     - 2.28
-     - 1.71
-     - 1.74
+     - 2.040
+     - 2.264
+     - 2.284
+     - 1.713
+     - 1.745
+   * - Loop gain, transistors, the loopgain bench's break
+     - 2.040
+     - 2.264
+     - 2.284
+     - 1.713
+     - 1.745
    * - Loop phase, model
-     - −25.5°
-     - −26.1°
-     - −29.3°
-     - −22.7°
-     - −25.6°
+     - −26.2°
+     - −26.9°
+     - −30.4°
+     - −23.1°
+     - −26.0°
    * - Operating current, model, Q 100 (µA)
-     - 42.7
-     - 43.3
-     - 39.6
-     - 44.5
-     - 40.7
+     - 40.3
+     - 41.6
+     - 37.1
+     - 42.3
+     - 37.9
    * - Operating current, transistors, Q 100 (µA)
-     - 41.1
-     - 41.4
-     - 36.8
-     - 43.9
-     - 39.6
+     - 38.2
+     - 39.2
+     - 34.2
+     - 41.6
+     - 36.4
+   * - Duty at the operating amplitude, model (%)
+     - 50.96
+     - 51.49
+     - 51.45
+     - 50.60
+     - 50.87
+   * - Duty at the operating amplitude, transistors, Q 100 (%)
+     - 51.18
+     - 51.71
+     - 51.68
+     - 50.83
+     - 50.81
    * - τ (ms)
-     - 0.615
-     - 0.506
-     - 0.487
-     - 0.910
-     - 0.856
+     - 0.614
+     - 0.505
+     - 0.486
+     - 0.908
+     - 0.854
    * - Start-up to 90 % amplitude (ms)
-     - 8.5
-     - 7.1
-     - 6.7
-     - 12.7
-     - 11.7
+     - 8.4
+     - 7.0
+     - 6.6
+     - 12.6
+     - 11.6
    * - Bias settling after en (µs)
      - 29.7
-     - 30.7
+     - 30.8
      - 39.1
-     - 21.2
-     - 27.8
+     - 21.1
+     - 27.7
    * - Input noise current at the operating point (pA/√Hz)
      - 0.667
      - 0.561
@@ -549,11 +583,11 @@ extracted core):
      - 0.629
      - 0.773
    * - Phase-noise floor, estimate (dBc/Hz)
-     - −156.1
-     - −157.8
-     - −155.1
-     - −157.0
-     - −154.4
+     - −155.6
+     - −157.4
+     - −154.6
+     - −156.6
+     - −153.8
    * - Count, 1024-cycle window, bonded
      - 6246
      - 6246
@@ -579,7 +613,7 @@ Re Zamp against Rx. The counts are within one count of f0 times the window
 The transresistance agrees with the AC value within 0.05 % at every corner,
 which checks the fit, the step and the bench's own fundamental, not the
 transistors' large-signal behaviour. That is held by the operating current:
-with Q lowered to 100 in both, the model's oscillator settles within 2.0 to 5.2 % of
+with Q lowered to 100 in both, the model's oscillator settles within 1.9 to 8.7 % of
 the transistors'. The start-up time is the bias settling plus
 τ ln(0.9 A_op/A_seed), from τ = −2Lx/(Re Zamp + Rx) at small signal. It is
 an estimate, because the describing function's compression slows the last

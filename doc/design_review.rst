@@ -286,3 +286,136 @@ schematics. The cases below carry on the numbering.
        (feedback) to those pairs.
      - spurious and loopgain at every corner on the extracted core, with
        the allowance in place.
+
+Fourth review
+-------------
+
+With every row of the specification met on the extracted core, the landed
+project was run on a clean clone, its netlists, layout scripts, model and
+datasheet were read as at a design review, and a few cases that our own
+benches did not hold were run: heavier pads, a slow step of the shared supply
+and the same step on the shared ground. A reviewer who had no part in the
+work then read the plan for the whole macro and the level control against the
+built circuit. The cases below carry on the numbering. Those that belong to
+the macro or the level control are not built yet, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A step of tens of mV on the shared supply at a few MHz passes the
+       squarer's and amp_supply's RC filters, which only remove the bounce
+       that rings near 250 MHz. With the real disk the clk edges moved
+       against the disk current by −0.43 ps/mV at tt, −1.62 at ss_cold and
+       −0.88 at ss_hot. The clipped outputs' tops, where the loads enter
+       triode, follow vdd_amp, and the old squarer's current-limited delay
+       followed its bias current, which moves with vdd at ss_cold. A vss step
+       with vdd riding on it moved them by under 0.01 ps/mV.
+     - high
+     - A limiter of two nfet diodes across the outputs keeps the tops off
+       the loads' triode region, and the squarer was rebuilt so that its
+       timing is set by resistor-loaded pairs. The vss row is met. The vdd
+       row is met at tt and the fast corners and stays open at ss_cold and
+       ss_hot after three recorded attempts: at 1.62 V there is no headroom
+       for a supply that holds still against vss (see the design note on DM
+       edges and output clipping).
+     - ``edge_step`` and its rows ``edge_vdd`` and ``edge_vss`` at five
+       corners, ``tests/test_edge_delay.py``. ``edge_vdd`` is on
+       ``signoff/pending`` with its best figure.
+   * - 24
+     - The model's small-signal loop gain read 2 to 5 % above the loopgain
+       bench's while its transresistance agreed within 0.05 %. The model
+       printed Re(Zamp)/Rx, a ratio of resistances, while the bench breaks
+       the loop at the sense current, where the branch current also loads
+       the output port: T = (z21 − z11)/(Rx + z22 − z12).
+     - medium
+     - The model reports T, as the bench defines it. τ and the operating
+       point still come from Re(Zamp) against Rx.
+     - ``model_loop_gain`` (within 2 %, 0.002 % at worst) at every corner,
+       from the bench's own run of the loopgain deck.
+   * - 25
+     - The model's squarer switched at ±10 mV with no delay, while the
+       transistor squarer's offset sets the duty at a small amplitude and its
+       delay goes roughly as one over the square root of the input slope.
+     - low
+     - The model bench fits the squarer's offset and, for each edge, a
+       fixed delay and an overdrive area at three input amplitudes, and the
+       model's comparator uses them.
+     - ``squarer_offset`` over 20 seeds at tt, ss_cold and ss_hot (at most
+       100 mV, from the duty row), ``tests/test_squarer_fit.py``, and the
+       model bench printing the model's duty beside the transistors'.
+   * - 26
+     - amp_supply, the squarer, the test mux and the new limiter are
+       schematics with wire estimates, and the routes between the drawn
+       blocks are estimates, so there is no macro for a chip team to place
+       and signoff's own table labels the rows as met on the schematic.
+     - medium
+     - The whole macro: the undrawn leaves drawn, the two upper levels
+       assembled with their routes, a LEF.
+     - Not built yet.
+   * - 27
+     - The level shunts' gates cannot reach threshold at 1.62 V: their
+       channel sits near 1.0 V of common mode at ss_cold and the gate would
+       need about 1.75 V.
+     - high
+     - A row on the feedback leaf for the gate voltage at the set point,
+       with an isolated p-well or a control rail within the device's rating.
+     - Not built yet (level control).
+   * - 28
+     - Near threshold with the real swing across it, each shunt rectifies
+       several µA of common-mode current, which lowers the input common mode
+       and the tail's headroom. An AC bench with a DC gate cannot see it.
+     - high
+     - Characterise the feedback leaf with the real swing and take the tail
+       and headroom rows from a regulated transient.
+     - Not built yet (level control).
+   * - 29
+     - A loop-gain row at the regulated amplitude cannot hold, because in
+       steady oscillation the large-signal loop gain is one.
+     - high
+     - The specification's row stays the start-up condition, taken with
+       the control at rest. The regulated state gets rows of its own.
+     - Not built yet (level control).
+   * - 30
+     - CPU time: copies of the long benches with the level control on, the
+       macro's extraction and regulated transients at the real Q would take
+       ``make check`` far past 30 minutes.
+     - high
+     - Find the regulated state statically and start every transient
+       there. Count each bench's run-seconds before adding a row.
+     - ``make check`` time in the runs document. The level control's part
+       is not built yet.
+   * - 31
+     - A set point from iref through res_high_po moves by −17 to +15 % over
+       the corners before any other error, against a ±15 % budget.
+     - high
+     - A set point that depends only on ratios.
+     - Not built yet (level control).
+   * - 32
+     - The stability deck opens loops at vcmfb and at the pair's gates,
+       which a flat extraction of the macro cannot open.
+     - medium
+     - Keep the leaves' extractions there, with the routes' capacitance
+       from the macro's extraction.
+     - Not built yet (macro).
+   * - 33
+     - A run with no disk and TEST off started from the operating point
+       stays quiet whatever the clk-to-input coupling, so it could not fail.
+     - medium
+     - Kick the run (an en step or a current pulse into inp) and require
+       clk activity to die out.
+     - Not built yet (macro).
+   * - 34
+     - vlevel would carry two roles: the chip holds it at vss, so a readout
+       of the control on it is shorted, and with the control off an undriven
+       vlevel leaves the gates floating.
+     - medium
+     - With the control off the gates follow vlevel. The control reaches the
+       tester on a readout of its own.
+     - Not built yet (level control).

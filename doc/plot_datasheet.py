@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Datasheet plots in doc/, from the runs of make plots"""
+"""Datasheet plots in doc/, from a sign-off run and from the runs of make plots"""
 
+import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 import matplotlib
 
@@ -12,8 +15,17 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 PLOTS = ROOT / "build" / "plots"
-CORNER_RUNS = PLOTS / "corners" / "spec"
 DOC = ROOT / "doc"
+sys.path.insert(0, str(ROOT / "benches"))
+import edge_delay  # noqa: E402
+
+# The sign-off run whose figures the datasheet quotes, and the names that
+# each plot carries of its runs
+SIGNOFF_RUN = Path(os.environ.get("SIGNOFF_RUN", ROOT / "build" / "signoff" / "devglass")) / "spec"
+SIGNOFF_NAME = os.environ.get("SIGNOFF_NAME", "")
+PLOTS_NAME = os.environ.get("PLOTS_NAME", "")
+if not SIGNOFF_NAME or not PLOTS_NAME:
+    sys.exit("plot_datasheet: SIGNOFF_NAME and PLOTS_NAME must name the runs")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -26,14 +38,15 @@ def figure(log, name):
 
 
 def run_log(bench, corner):
-    log = CORNER_RUNS / bench / corner / "run.log"
+    log = SIGNOFF_RUN / bench / corner / "run.log"
     if not log.exists():
-        sys.exit(f"plot_datasheet: {log} is missing, run make plots")
+        sys.exit(f"plot_datasheet: {log} is missing from the sign-off run")
     return log
 
 
-def save(fig, name):
-    fig.tight_layout()
+def save(fig, name, run):
+    fig.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="grey")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(DOC / name, dpi=110)
     plt.close(fig)
 
@@ -50,13 +63,13 @@ def loop_gain():
     right.plot(CORNERS, phases, "o-", color="tab:orange")
     right.set_ylabel("loop phase (deg)", color="tab:orange")
     left.set_title("Loop gain at 61 MHz, extracted core")
-    save(fig, "loop_gain.png")
+    save(fig, "loop_gain.png", SIGNOFF_NAME)
 
 
 def transresistance():
     fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for corner in CORNERS:
-        path = CORNER_RUNS / "rt_sweep" / corner / "rt_sweep.txt"
+        path = PLOTS / "corners" / "spec" / "rt_sweep" / corner / "rt_sweep.txt"
         if not path.exists():
             sys.exit(f"plot_datasheet: {path} is missing, run make plots")
         rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
@@ -71,7 +84,7 @@ def transresistance():
     phase.set_xlabel("frequency (MHz)")
     magnitude.legend(fontsize=7)
     magnitude.set_title("DM transresistance with pads and feedthrough, extracted core")
-    save(fig, "transresistance.png")
+    save(fig, "transresistance.png", PLOTS_NAME)
 
 
 def startup():
@@ -87,7 +100,7 @@ def startup():
     axis.set_ylabel("motional current (µA)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.set_title("Model start-up from the thermal seed, tt")
-    save(fig, "startup_envelope.png")
+    save(fig, "startup_envelope.png", PLOTS_NAME)
 
 
 def duty():
@@ -105,7 +118,34 @@ def duty():
     axis.set_ylabel("clk duty (%)")
     axis.legend(fontsize=8)
     axis.set_title("Clock duty at the operating amplitude, whole circuit")
-    save(fig, "duty.png")
+    save(fig, "duty.png", f"corners: {SIGNOFF_NAME}; seeds: {PLOTS_NAME}")
+
+
+def edge_step():
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        found = sorted((SIGNOFF_RUN / "edge_step").glob(f"{corner}_ground_0*"))
+        raw = found[0] / "edge_step.raw" if found else SIGNOFF_RUN / "edge_step" / corner
+        if not raw.exists():
+            sys.exit(f"plot_datasheet: {raw} is missing from the sign-off run")
+        vectors = edge_delay.read_ascii_raw(raw)
+        time = vectors["time"]
+        reference = edge_delay.rising_crossings(time, vectors["motional"])[:-1]
+        period = np.median(np.diff(reference))
+        clk = edge_delay.rising_crossings(time, vectors["clk"] - 0.5 * (vectors["vdd"] + vectors["vss"]))
+        delay = edge_delay.delays(reference, clk, period)
+        axis.plot(1e6 * reference, 1e12 * (delay - delay[10]), label=corner)
+    supply = vectors["vdd"] - vectors["vss"]
+    step = axis.twinx()
+    step.plot(1e6 * time, 1e3 * (supply - supply[0]), color="grey", linewidth=0.8)
+    step.set_ylabel("vdd step (mV)", color="grey")
+    step.set_ylim(-5, 200)
+    axis.set_xlabel("time (µs)")
+    axis.set_ylabel("clk edge shift (ps)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title("clk edge against the disk current, 50 mV vdd step, whole circuit")
+    save(fig, "edge_step.png", SIGNOFF_NAME)
 
 
 if __name__ == "__main__":
@@ -113,3 +153,4 @@ if __name__ == "__main__":
     transresistance()
     startup()
     duty()
+    edge_step()

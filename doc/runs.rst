@@ -277,200 +277,143 @@ corner but ff_cold, where it rises to 8.2 ps (7.6 ps in the CI run of
 1b2d096). The smaller swing gives a shallower DM slope at each zero crossing. The floor with the
 logic idle reads 0.08 to 0.69 ps (0.69 at ff_cold).
 
-Edge step
----------
-
-``benches/edge_step.sp`` runs the whole oscillator with the real disk (Q
-130,000) preset at 70 µA, steps vdd up by 50 mV for 20 periods and back (or
-vss, with vdd riding on it and the pads on the quiet ground, at
-``--at ground=1``), and ``benches/edge_delay.py`` prints the shift of the edges
-against the disk current per mV of step. The DM figure is the zero crossing of
-outp less outn, which is the amplifier's share. The clk figure adds the
-squarer's. Each run takes 2.5 to 5 minutes.
-
-With the amplifier, its CMFB and its bias on a quiet vdd_amp of their own,
-referred to vss (a copy of the upper level with a source in place of
-amp_supply), the DM share for a vdd step fell from −0.52 to −0.002 ps/mV at tt
-and from −1.04 to −0.001 ps/mV at ss_cold. The whole share comes in through
-vdd_amp, and at the operating amplitude that means through the tops of the
-clipped outputs, where the loads enter triode (see the design note on DM edges
-and output clipping). The limiter, two nfet diodes across the outputs, moved
-it as follows (``signoff sim signoff/devglass.toml edge_step --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1``, extracted core):
 Slow supply step
 ----------------
 
-``benches/edge_step.sp`` runs the whole oscillator with the real disk preset at
-70 µA, steps vdd (or vss, with vdd riding on it) by 50 mV and back, and
-``benches/edge_delay.py`` prints the delay change of the clk edge and of the DM
-output zero crossing from the disk current, per mV. The squarer's share is the
-difference. The runs were ``signoff sim signoff/devglass.toml edge_step --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at ground=0,1 -j 1`` on the extracted core,
-before and after the squarer was rebuilt around resistor-loaded pairs (see the
-design note on the squarer and a slow supply step).
+``benches/edge_step.sp`` runs the whole oscillator with the real disk (Q
+130,000) preset near its operating current, steps vdd up by 50 mV and back
+with 20 ns ramps (or vss, with vdd riding on it and the pads and the disk's
+package on the quiet ground, at ``--at ground=1``), and
+``benches/edge_delay.py`` prints the shift of the clk edge and of the DM zero
+crossing (outp less outn) against the disk current per mV of step. The DM
+figure is the amplifier's share, and the squarer's is the difference. Each
+window is 12 periods after 8 of settling, and the window during the step is
+compared with the mean of the two around it, so that a linear drift of the
+disk's amplitude cancels. A run takes 2.5 to 5 minutes. The first runs of the
+bench stepped vdd and then vss without stepping back, and read −0.01 and
+−0.06 ps/mV for a vss step at tt and ss_cold, which was that drift. With the
+steps returning, every vss step below reads under 0.01 ps/mV, because the
+amplifier, its supply and the squarer ride on vss together.
+
+Where the shift comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the amplifier, its CMFB and its bias on a quiet vdd_amp of their own,
+referred to vss (a copy of the upper level with a source in place of
+amp_supply), the DM share for a vdd step fell from −0.52 to −0.002 ps/mV at
+tt and from −1.04 to −0.001 ps/mV at ss_cold. At the operating amplitude the
+outputs clip, and the tops of the swing are where the loads enter triode, a
+level that follows vdd_amp (see the design note on DM edges and output
+clipping). With the preset lowered to 30 µA at tt, which keeps the tops off
+the rail, the DM share was −0.11 ps/mV.
+
+The old squarer's 0.93 ns of delay was nearly all current-limited slewing, so
+it went as one over its bias current, and at ss_cold that current moves with
+vdd: bias_filter's pfet feed line sits 0.147 V above vss there with its nfet
+in triode, so vbn_sq rises by 1.7 mV at once and by 3.2 mV over 300 ns for a
+50 mV step (see the design note on the squarer and a slow supply step).
+
+Attempts
+~~~~~~~~
+
+Each row is ``signoff sim signoff/devglass.toml edge_step`` at the five
+corners on the extracted core, clk shift for a vdd step in ps/mV, with the DM
+share in brackets where it was printed.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (ps/mV)
-   * - Figure
+   * - Circuit, preset
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - DM, vdd step, no limiter
-     - −0.52
-     - −1.04
-     - −0.793
-     - −0.20
-     - −0.200
-   * - DM, vdd step, limiter of W 4 µm
-     - −0.155
-     - −0.345
-     - −0.373
+   * - Before, 70 µA
+     - −0.43 (−0.51)
+     - −1.62 (−1.00)
+     - −0.88 (−0.79)
+     - −0.22 (−0.20)
+     - −0.14 (−0.20)
+   * - 1: limiter of 16 µm, old squarer, 70 µA
+     - 0.004 (−0.044)
+     - −0.684 (−0.147)
+     - −0.212 (−0.143)
+     - −0.019 (−0.026)
+     - 0.023 (−0.034)
+   * - 2: rebuilt squarer, no limiter, 70 µA
+     - −0.559 (−0.504)
+     - −1.227 (−0.998)
+     - −0.876 (−0.791)
+     - −0.250 (−0.190)
+     - −0.201 (−0.196)
+   * - 1 and 2, 70 µA
+     - −0.053 (−0.045)
+     - −0.294 (−0.147)
+     - −0.190 (−0.143)
+     - −0.052 (−0.026)
+     - −0.022 (−0.034)
+   * - 3: limiter of 32 µm with 2, 70 µA
+     -
+     - −0.234 (−0.098)
+     - −0.133 (−0.094)
      -
      -
-   * - DM, vdd step, limiter of W 16 µm
-     - −0.044
-     - −0.147
-     - −0.143
-     - −0.026
-     - −0.034
-   * - DM, vss step, no limiter
-     - −0.0001
-     - −0.0004
-     - −0.0002
-     - −0.0001
-     - −0.0002
-   * - DM, vss step, limiter of W 16 µm
-     - 0.0001
-     - 0.0000
-     - −0.0003
-     - 0.0001
-     - 0.0000
-   * - clk, vdd step, no limiter
-     - −0.46
-     - −1.76
-     - −0.882
-     - −0.217
-     - −0.139
-   * - clk, vdd step, limiter of W 16 µm
-     - 0.004
-     - −0.684
-     - −0.212
-     - −0.019
-     - 0.023
-   * - clk, vss step, no limiter
-     - 0.0010
-     - −0.0075
-     - −0.0057
-     - 0.0000
-     - 0.0006
-   * - clk, vss step, limiter of W 16 µm
-     - 0.0008
-     - 0.0013
-     - 0.0000
-     - 0.0003
-     - 0.0002
+   * - 1 and 2, 40 µA
+     -
+     - −0.501 (−0.344)
+     -
+     -
+     -
+   * - 3 with 2, 40 µA
+     - −0.061 (−0.061)
+     - −0.405 (−0.262)
+     - −0.229 (−0.199)
+     - −0.058 (−0.033)
+     - −0.023 (−0.043)
 
-At 70 µA the limiter holds the DM swing at ±0.87 to ±0.97 V over the corners,
-against ±1.43 V (ss_hot) and ±1.57 V (ff_hot) before, and the DM delay settles
-to within 0.3 ps four periods after each step. Its cost shows at the 20 µA
-preset of the drift rows. osc at ss_hot read +0.938 % without the limiter,
-+0.907 % with the 4 µm one and +0.836 % with the 16 µm one, about 6 % of
-loop gain, and ff_cold read +0.537 % with or without it. A wider or lvt limiter would
-take more gain where the level control is meant to work.
+The limiter takes the amplifier's excess current near 0.9 V of DM swing, a
+level set by nfet thresholds to the common mode, and at rest it carries
+nothing. It also lowers the operating current from 54 to 77 µA to 34 to 44 µA
+(osc's duty run and the model bench), so the bench's preset moved from 70 to
+40 µA. At 70 µA the limiter was overdriven and the tops sat lower than at the
+operating amplitude, which made the first three rows read better than the
+circuit does. At 40 µA, near the operating current, the 32 µm limiter reads
+−0.405 ps/mV at ss_cold against −0.501 for the 16 µm one. Its cost shows at
+the 20 µA preset of the drift rows: osc at ss_hot read +0.938 % with no
+limiter, +0.836 % with the 16 µm one and +0.787 % with the 32 µm one (an
+implied loop gain of 2.09 against 2.28 in AC). The AC rows moved by under
+0.01 in loop gain and about 1° of DM phase margin.
 
-The vdd figures at tt and ss_cold without the limiter are from the first runs
-of the bench, which also read −0.01 (tt) and −0.06 ps/mV (ss_cold) of DM shift
-for a vss step. Rerun on the same commit, the vss step reads under 0.001 ps/mV
-at every corner, as in the table. We have not traced that difference. Either
-way the vss share is small, because the amplifier and its supply ride on vss
-together.
+On the schematic core at ss_cold and 70 µA, bias_filter's five pfet feeds at
+four times their width (the same ratios, a lower Vsg, so the feed nfet leaves
+triode) read −0.273 ps/mV against −0.299 with the feeds as drawn: the
+squarer's share fell from −0.142 to −0.102, but the DM share rose from −0.157
+to −0.170. It was not kept, since it would redraw a drawn block for
+0.03 ps/mV.
 
-The ss corners keep −0.14 ps/mV. There the loads' Vdsat of about 0.3 V leaves
-less clean upswing above the common mode than the swing at the 20 µA preset,
-so any limiter that spares the drift rows still lets the tops into triode.
-The clk share at ss_cold (−0.68 ps/mV) is mostly the squarer's.
-   * - clk, vdd step, old squarer
-     - −0.430 ps/mV
-     - −1.621 ps/mV
-     - −0.882 ps/mV
-     - −0.217 ps/mV
-     - −0.139 ps/mV
-   * - DM output, vdd step, old squarer
-     - −0.507 ps/mV
-     - −1.000 ps/mV
-     - −0.793 ps/mV
-     - −0.197 ps/mV
-     - −0.200 ps/mV
-   * - Squarer share, vdd step, old squarer
-     - +0.077 ps/mV
-     - −0.621 ps/mV
-     - −0.089 ps/mV
-     - −0.020 ps/mV
-     - +0.061 ps/mV
-   * - clk, vdd step, rebuilt squarer
-     - −0.559 ps/mV
-     - −1.227 ps/mV
-     - −0.876 ps/mV
-     - −0.250 ps/mV
-     - −0.201 ps/mV
-   * - DM output, vdd step, rebuilt squarer
-     - −0.504 ps/mV
-     - −0.998 ps/mV
-     - −0.791 ps/mV
-     - −0.190 ps/mV
-     - −0.196 ps/mV
-   * - Squarer share, vdd step, rebuilt squarer
-     - −0.054 ps/mV
-     - −0.228 ps/mV
-     - −0.085 ps/mV
-     - −0.060 ps/mV
-     - −0.006 ps/mV
-   * - clk, vss step, old squarer
-     - +0.001 ps/mV
-     - −0.008 ps/mV
-     - −0.006 ps/mV
-     - +0.000 ps/mV
-     - +0.001 ps/mV
-   * - clk, vss step, rebuilt squarer
-     - +0.000 ps/mV
-     - −0.000 ps/mV
-     - −0.000 ps/mV
-     - +0.000 ps/mV
-     - −0.000 ps/mV
-   * - Squarer delay, old squarer
-     - 0.932 ns
-     - 0.954 ns
-     - 0.980 ns
-     - 0.867 ns
-     - 0.965 ns
-   * - Squarer delay, rebuilt squarer
-     - 0.413 ns
-     - 0.436 ns
-     - 0.523 ns
-     - 0.263 ns
-     - 0.402 ns
+The vdd row therefore stays open at ss_cold and ss_hot. There the loads'
+Vdsat of about 0.3 V leaves less clean upswing above the common mode than the
+swing at the 20 µA preset, so a limiter that keeps the drift rows positive at
+the fast corners, where nfet thresholds are lowest, still lets the tops into
+triode at the slow ones. Only a vdd_amp that holds still against vss removes
+the rest, and at 1.62 V vdd_amp must stay 0.45 V above the common mode of
+every supply-rejection seed (0.56 V at the worst seed today), which leaves
+about 0.1 V for a pass device and its control.
 
-The DM output's own shift sets the edge_vdd row, and it is the amplifier's.
-With the rebuilt squarer the share settles within three disk periods of the
-end of the ramp at tt. At ss_cold about −10 ps of the −11.4 ps comes within three periods
-and the rest over 300 ns, which is vbn_sq's drift through the line nfet. The
-ten runs took 1,642 s before and 1,560 s after, one at a time.
+The squarer's own rows
+~~~~~~~~~~~~~~~~~~~~~~
 
-The squarer alone (``signoff sim signoff/devglass.toml squarer_step``, 11 s a
-run) reads less than the whole circuit, −0.015 ps/mV at tt and −0.054 at
-ss_cold, because its drive follows the supply as the amplifier does at tt (27 mV
-of swing and 12 mV of common mode per 50 mV) and its bias does not move. At
-ss_cold the amplifier's swing follows vdd by 46 mV and its common mode by 21 mV
-per 50 mV, and the bias current by about 4 %, which the bench's amp_track,
-cm_track and bias_track parameters can set.
-
-The other rows that the squarer bears on, on the same netlists, before and
-after the rebuild, each at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff
-sim`` of each bench at the five corners, testmode at tt and ss_cold):
+The rebuilt squarer carries the zero crossing through two pfet pairs with
+resistor loads to vss and a converter held about its mirror diode by a
+resistor, and its delay fell from 0.87 to 0.98 ns to 0.26 to 0.52 ns. The
+squarer alone (``signoff sim signoff/devglass.toml squarer_step``, 11 s a run)
+reads −0.015 ps/mV at tt and −0.054 at ss_cold with a steady bias, and its
+amp_track, cm_track and bias_track parameters set how its drive and bias
+follow the supply. The rows that the squarer bears on, before and after the
+rebuild, each at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the old
+amplifier (``signoff sim`` of each bench at the five corners, testmode at tt
+and ss_cold):
 
 .. list-table::
    :header-rows: 1

@@ -67,6 +67,8 @@ module devglass_model #(
   real section_a[4], section_b[4], section_memory[4];
   bit  section_zero[4];
   real test_resistance, test_capacitance, test_cap_voltage;
+  real test_angle, test_pad_previous;
+  bit  test_is_rc;
   real op_amplitude, tau, loop_gain, loop_phase_deg, seed_amplitude;
   bit  loaded = 1'b0;
 
@@ -274,17 +276,25 @@ module devglass_model #(
     op_amplitude = 0.5 * (low + high);
   endtask
 
-  // TEST path as a series RC at the tone frequency
+  // TEST path as a series RC at the tone frequency. An amplifier whose input
+  // has turned active (a broken loop) gives an admittance that no RC makes,
+  // and is then modelled by that admittance at the tone frequency alone.
   task automatic fit_test_path;
     real magnitude_squared, z_test_re, z_test_im;
     magnitude_squared = test_re ** 2 + test_im ** 2;
     z_test_re = test_re / magnitude_squared;
     z_test_im = -test_im / magnitude_squared;
-    if (z_test_re <= 0.0 || z_test_im >= 0.0)
-      $fatal(1, "devglass_model: TEST path is not a series RC at %g Hz", test_frequency);
-    test_resistance = z_test_re;
-    test_capacitance = -1.0 / (2.0 * PI * test_frequency * z_test_im);
+    test_is_rc = z_test_re > 0.0 && z_test_im < 0.0;
+    test_angle = 2.0 * PI * test_frequency * STEP;
+    test_pad_previous = 0.0;
     test_cap_voltage = 0.0;
+    if (test_is_rc) begin
+      test_resistance = z_test_re;
+      test_capacitance = -1.0 / (2.0 * PI * test_frequency * z_test_im);
+    end else begin
+      $display("devglass_model: TEST path is not a series RC at %g Hz, modelled at that frequency alone",
+               test_frequency);
+    end
   endtask
 
   initial begin
@@ -417,13 +427,18 @@ module devglass_model #(
       was_active = active;
 
       // TEST path
-      if (test === 1'b1) begin
+      if (test === 1'b1 && test_is_rc) begin
         test_current = (test_pad - test_cap_voltage) / test_resistance;
         test_cap_voltage = test_pad - (test_pad - test_cap_voltage) *
                            $exp(-STEP / (test_resistance * test_capacitance));
+      end else if (test === 1'b1) begin
+        // the pad's copy leading by 90 degrees at the tone carries the susceptance
+        test_current = test_re * test_pad +
+                       test_im * (test_pad * $cos(test_angle) - test_pad_previous) / $sin(test_angle);
       end else begin
         test_current = 0.0;
       end
+      test_pad_previous = test_pad;
 
       // Amplifier
       input_current = (BONDED ? motional : 0.0) + test_current + probe_current;

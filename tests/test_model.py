@@ -124,6 +124,20 @@ def test_short_window_count(tmp_path, bonded, test, expected):
     assert abs(value(result.stdout, "count") - expected) <= 1
 
 
+def test_active_input_test_path(tmp_path):
+    # a TEST admittance with a negative conductance, as a broken loop gives,
+    # is no series RC, and still drives the amplifier at the tone
+    text, found = re.subn(r"^test_re (\S+)$", lambda match: f"test_re {-float(match.group(1))!r}",
+                          TYPICAL.read_text(), flags=re.M)
+    assert found == 1
+    path = tmp_path / "active.par"
+    path.write_text(text)
+    result = run_model(tmp_path, MODE="count", PARAMETERS=str(path), BONDED=0, TEST=1, WIN_SHORT=1)
+    assert result.returncode == 0, result.stdout
+    assert "modelled at that frequency alone" in result.stdout
+    assert abs(value(result.stdout, "count") - 50.3e6 * 1.6e-6) <= 1
+
+
 def test_dead_amplifier_counts_zero(tmp_path):
     result = run_model(tmp_path, MODE="count", PARAMETERS=str(TYPICAL), BONDED=0, TEST=0, WIN_SHORT=1)
     assert result.returncode == 0, result.stdout

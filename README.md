@@ -13,20 +13,13 @@ sense electrodes on inp and inn, so both inputs are virtual grounds and the
 transresistance is about 2 Rf. Every mirror's gate line is bypassed by MIM
 capacitance to the rail that the mirror references. Above the gm/C pole of each
 line the gates follow their own rail, so the currents ignore supply ripple.
-The squarer uses the same idea for its edges: its currents come from lines
-referenced to their own rail, its thresholds are nfet thresholds to vss, and it
-runs from a local supply filtered through 200 Ω and 5.4 pF, so the clock edges
-move little when the chip's logic bounces the shared supply.
-At the operating amplitude the outputs clip, and a limiter of two nfet diodes
-across outp and outn takes the excess near 0.95 V of DM swing, so the tops stay
-below the loads' triode region and a slow step of vdd moves the zero crossings
-little.
 The squarer carries the zero crossing through pfet pairs with resistor loads
 to vss and a converter held about its mirror diode by a resistor, so its timing
-is set by resistors and capacitors rather than by its bias current or by vdd.
-It runs from a local supply filtered through 200 Ω and 5.4 pF, so the clock
-edges move little when the chip's logic bounces the shared supply or steps it
-slowly.
+is set by resistors and capacitors rather than by its bias current or by vdd,
+and it runs from a local supply filtered through 200 Ω and 5.4 pF. At the
+operating amplitude the outputs clip, and a limiter of two nfet diodes across
+outp and outn takes the excess near 0.9 V of DM swing, so the tops of the swing
+stay lower on the loads and a slow step of vdd moves the zero crossings less.
 
 ```
               +-------------- disk (bench model) ---------------+
@@ -44,70 +37,70 @@ vdd --[amp_supply: 20 ohm, 48 pF]--> vdd_amp of tia_core, cmfb, bias_filter
 
 The four blocks of the core (tia_core, feedback, cmfb, bias_filter) are drawn in
 Magic, LVS-clean and DRC-clean, and every bench simulates their extracted
-netlists (capacitance only). The squarer, test mux, amp_supply and the limiter are still schematics with
-wire estimates, and the routes between the drawn blocks are estimates in the
-upper SPICE level. The figures below come from `.ci/run` on a clean clone of commit 1b2d096
-on 2026-12-23, over the five corners of the specification; each is the
-worst over the corners (and over the 20 mismatch seeds where the row has them).
-"Extracted core" means the four drawn blocks are extracted and amp_supply, the
-squarer and the test mux are schematics.
+netlists (capacitance only). amp_supply, the limiter, the squarer and the test
+mux are still schematics with wire estimates, and the routes between the drawn
+blocks are estimates in the upper SPICE level, which is what "extracted core"
+means below. The figures come from `.ci/run` on a clean clone of commit 35a3e7d
+on 2026-12-24, over the five corners of the specification; each is the worst
+over the corners (and over the 20 mismatch seeds where the row has them).
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
 | Loop gain at resonance, magnitude times cosine of phase | at least 1.3 | 1.71 | ff_cold | extracted core |
 | Loop gain with the motional branch removed, at zero phase | at most -6 dB | -17.2 dB | ss_cold | extracted core |
-| CMFB phase margin | at least 55° | 97.0° | ff_cold | extracted core |
-| DM loop phase margin | at least 45° | 74.2° | ss_hot | extracted core |
+| CMFB phase margin | at least 55° | 96.3° | ff_cold | extracted core |
+| DM loop phase margin | at least 45° | 72.3° | ss_hot | extracted core |
 | Supply rejection at 1 MHz, worst of 20 seeds at tt, ss_cold, ss_hot | at least 40 dB (stretch 52 dB) | 76.5 dB | ss_hot | extracted core |
 | Input-referred noise current at 61 MHz (.noise estimate, tt) | at most 2.5 pA/√Hz | 0.67 pA/√Hz | tt | extracted core |
-| Envelope drift over 300 cycles from 20 µA, typical | at least 0 % | +0.79 % | tt | extracted core |
-| Envelope drift over 300 cycles from 20 µA, every corner | at least 0 % | +0.54 % | ff_cold | extracted core |
-| Clock duty cycle at the operating amplitude | 45 to 55 % | 52.7 % | ss_cold | extracted core |
+| Envelope drift over 300 cycles from 20 µA, typical | at least 0 % | +0.75 % | tt | extracted core |
+| Envelope drift over 300 cycles from 20 µA, every corner | at least 0 % | +0.52 % | ff_hot | extracted core |
+| Clock duty cycle at the operating amplitude | 45 to 55 % | 51.7 % | ss_cold | extracted core |
 | Count in TEST mode, 16-cycle window, with its logic | at most 1 count | 0.52 | every corner | extracted core |
-| Power at 1.8 V and 27 C, TEST off | at most 6 mW | 2.99 mW | ss_cold | extracted core |
+| Power at 1.8 V and 27 C, TEST off | at most 6 mW | 3.41 mW | ff_cold | extracted core |
 | Bias and output CM settled to 1 % after the supply ramp | at most 100 µs | 45.0 µs | ss_hot | extracted core |
 | Model transresistance against the transistors | at most 10 % | 0.04 % | every corner | model, parameters from the extracted core |
 | Count on the model, 1024-cycle window | at most 1 count | 0.4 | every corner | model |
-| Leeson phase-noise floor (stretch, an estimate) | at most -130 dBc/Hz | -158.3 dBc/Hz | ss_hot | model |
+| Leeson phase-noise floor (stretch, an estimate) | at most -130 dBc/Hz | -153.8 dBc/Hz | ff_hot | model |
 | Logic bench and reset test | 0 failures | 0 | no corner | RTL around the model |
 | Flow setup and hold slack, routing violations | at least 0 ns, 0 | 8.626 ns, 0.106 ns, 0 | slow and fast | routed count logic |
 
-The configuration also holds rows of our own, all met at every corner:
+The configuration also holds rows of our own. All but one are met at every
+corner:
 
+- a slow 50 mV step of vss, with vdd riding on it, moves the clk edges against the disk current by under 0.001 ps/mV, against our 0.2 ps/mV;
+- the same step of vdd moves them by -0.061 ps/mV at worst at tt and the fast corners, but by -0.407 ps/mV at ss_cold and -0.229 at ss_hot, which is the one row not met (see below);
+- the clk period spread under the logic's supply bounce is 1.5 to 2.5 ps against our 10 ps, with a floor of 0.14 to 0.24 ps when the logic is idle;
 - each psrr seed keeps at least 0.56 V between vdd_amp, the loads' rail, and the output common mode, 0.19 V on the tail and 37 kΩ of transresistance;
-- the duty run has settled to within 0.077 %;
+- the duty run has settled to within 0.074 %;
 - each filtered gate line keeps its 1 MHz ripple against its own rail at -54.6 dB per volt of supply or less (vbp against vdd_amp);
 - both start-up boosts have let go (gates under 11 mV) when the lines have settled;
-- the model's operating current is within 5.2 % of the transistors', and its 1024-cycle TEST count within 0.28 of 5150.7;
+- the model's small-signal loop gain is within 0.002 % of the transistors' broken loop, its operating current within 8.7 % of the transistors', and its 1024-cycle TEST count within 0.28 of 5150.7;
 - TEST on with no tone moves the DM output by under 0.02 mV and the amplifier's supply current by under 0.01 %;
-- with en low the IP draws at most 0.53 µA and clk stays below 0.1 mV;
-- the squarer keeps its duty within 46.0 to 52.2 % over 0.1 to 0.8 V of input and adds 8.8 fF to each output;
-- the clk period spread under the logic's supply bounce is 4.4 to 7.6 ps against our 10 ps, with a floor of 0.14 to 1.15 ps.
+- with en low the IP draws at most 3.97 µA (ff_hot) and clk stays below 1 mV;
+- the squarer keeps its duty within 49.3 to 51.5 % over 0.1 to 0.8 V of input, adds 10.9 fF to each output, and its offset stays within -29 to +60 mV over 20 seeds at tt, ss_cold and ss_hot against our 100 mV;
 - the test mux keeps inp and inn balanced within 0.001 fF with at most 2.4 kΩ of on-resistance.
 
-The bounce bench runs the whole oscillator at its operating current while a
-clock tree of four clkbuf_16 at 24 MHz bounces the shared supply by 21 to 40 mV
-through 1 Ω and 2 nH. The clk period spread is 4.4 to 7.6 ps (7.6 at ff_cold)
-against our limit of 10 ps, with a floor of 0.14 to 1.15 ps (1.15 at ss_cold) when the logic is idle. Two changes took
-it there from 13.4 ps at ff_cold: the squarer no longer moves with the supply,
-and the amplifier, its CMFB and its bias run from a local supply, amp_supply,
-fed through 20 Ω with about 48 pF of gate decap, so the logic's ringing no
-longer reaches the clipped outputs.
+The edge step bench runs the whole oscillator with the real disk (Q 130,000)
+preset at 40 µA, near its operating current, steps vdd (or vss with vdd riding
+on it) by 50 mV and back with 20 ns ramps, as logic activity switching on and
+off moves the rails, and reads each clk edge and each DM zero crossing against
+the disk current. Before this work the clk edges moved by -0.43 ps/mV at tt,
+-1.62 at ss_cold and -0.88 at ss_hot for a vdd step. Two changes took them to
+the figures above: the limiter, which keeps the tops of the clipped outputs
+lower on the loads, and the rebuilt squarer, whose delay fell from 0.9 to
+0.26 to 0.52 ns and no longer follows its bias current. At the slow corners the
+loads' Vdsat leaves about 0.3 V of clean upswing above the common mode, less
+than the drift rows' 20 µA preset needs, so the tops still enter triode there,
+and only a vdd_amp held against vss would remove the rest. At 1.62 V there is
+no headroom for one, so the vdd row stays on `signoff/pending` with its best
+figure after three recorded attempts (the runs document, section "Slow supply
+step").
 
-The edge step bench runs the whole oscillator with the real disk at 70 µA and
-steps vdd, or vss with vdd riding on it, by 50 mV for 20 periods. With the
-limiter the DM zero crossings move against the disk current by −0.04 ps/mV at
-tt, −0.15 at ss_cold, −0.14 at ss_hot and −0.03 at both fast corners for a vdd
-step (−0.20 to −1.04 ps/mV before), and by less than 0.001 ps/mV for a vss step.
-The clk edge adds the squarer's share, −0.68 ps/mV at ss_cold and −0.21 at
-ss_hot, so edge_vdd stays on the pending list. These figures come from
-`signoff sim` runs on the extracted core with the limiter, not from the CI run
-above, and the runs document, section "Edge step", has all of them. With the
-limiter every other row of the table is still met: the DM phase margin falls
-by about 1° (73.1° at ss_hot), the drift from 20 µA reads +0.537 % at ff_cold
-and +0.836 % at ss_hot, the duty 49.49 to 52.53 %, the model's operating
-current is within 7.7 % of the transistors' and the Leeson floor is
-−154.4 dBc/Hz (ff_hot).
+The limiter also sets the operating amplitude: the motional current settles
+at 34 µA (ss_hot) to 42 µA (ff_cold), against 54 to 77 µA without it (the
+model bench's run of the transistors, with Q lowered to 100). The frequency
+printed by osc reads 60.995 MHz at every corner, 85 ppm low: that is the
+trapezoidal rule's own frequency warping at 200 steps a cycle, not the circuit.
 
 The drawn core takes 0.0565 mm² (bias_filter 51,398 µm², of which 41,400 µm² is
 MIM, cmfb 3,425 µm², tia_core 1,291 µm², feedback 387 µm²). The drawn blocks
@@ -115,19 +108,14 @@ add 0.18 fF from outp to inp and 0.15 fF from outn to inn, beside the 1 fF a
 pair allowed for the routes between them. A picture of the drawn core is in
 `doc/core_layout.png`.
 
-At the operating amplitude the motional current settles at 37 µA (ss_hot) to
-44 µA (ff_cold) with the limiter, against 54 to 77 µA without it (the model
-bench's run of the transistors, with Q lowered to 100). The frequency printed by osc reads 60.995 MHz at every corner,
-85 ppm low: that is the trapezoidal rule's own frequency warping at 200 steps a
-cycle, not the circuit.
-
 The datasheet, `doc/datasheet.rst`, has every row with its corner and source,
 the model's figures at each corner, the area, the frequency pulling and the
 tester's procedure.
 
 Parts not built yet, and figures not met yet, are listed in `signoff/pending`,
-which CI prints with every run; at present it holds the clk edge row for a vdd step. Only `SIGNOFF PASS`
-is signed off.
+which CI prints with every run. At present it holds the clk edge row for a vdd
+step, so the whole IP's verdict is `SIGNOFF OPEN`. Only `SIGNOFF PASS` is signed
+off.
 
 ## Getting started
 
@@ -178,7 +166,7 @@ the changes that brought it down from 31 min 6 s and those tried and not kept.
 | `make crossings` | the blocks' short benches and osc at the crossings of the ranges, outside CI |
 | `make sweeps` | testmode over tone level and offset, osc over three presets at ff_hot and over the presets at ff_cold, outside CI |
 | `make netlist`, `make rtl`, `make layout` | the leaf netlists, the compiled count logic and the drawn core blocks in `build/` |
-| `make plots` | the layout picture and the datasheet's plots in `doc/`, from runs of their own in `build/plots/` (loopgain, rt_sweep and osc at the five corners, osc over 8 seeds at tt, the model's growth at tt) |
+| `make plots SIGNOFF_NAME="..." [SIGNOFF_RUN=build/signoff/devglass]` | the layout picture and the datasheet's plots in `doc/`: loop gain, duty and the edge step at the corners from the sign-off run that SIGNOFF_RUN holds and SIGNOFF_NAME names, and from runs of their own in `build/plots/` rt_sweep at the five corners, osc over 8 seeds at tt and the model's growth at tt |
 
 All bench targets take CORNER (tt, ss_cold, ss_hot, ff_cold, ff_hot), and VDD
 and TEMP.
