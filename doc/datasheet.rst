@@ -109,7 +109,7 @@ With en high the bias lines charge, boosted until they near their level, and
 the bias and the output common mode settle within 45 µs of the supply ramp at
 every corner. The oscillator then grows from the disk's thermal motion with
 the time constant τ = −2Lx/(Re Zamp + Rx), about 0.6 ms at tt, so the clock
-reaches 90 % of its amplitude after 7 to 13 ms (model, below). At the operating
+reaches 90 % of its amplitude after 6.6 to 12.6 ms (model, below). At the operating
 amplitude the limiter holds the DM swing near ±0.9 V, the motional current
 settles at 34 to 42 µA, and the squarer's clock has a duty cycle within 50.7
 to 51.8 % at every corner.
@@ -355,7 +355,7 @@ are met as well, in the same CI run.
      - 51.43 %
      - ss_hot
    * - Squarer input-referred offset, each of 20 seeds at tt, ss_cold and ss_hot
-     - ±100 mV
+     - ±90 mV
      - +59.6 mV (−28.8 to +59.6)
      - ss_hot, seed 15
    * - Capacitance the squarer adds to an output
@@ -647,7 +647,7 @@ changes.
    tester's 50 Ω.
 3. Wait for the clock: 100 µs before bonding (the bias settles within 45 µs at
    every corner), 20 ms after bonding (the model puts 90 % of the amplitude at
-   7 to 13 ms).
+   6.6 to 12.6 ms).
 4. Set win_short, then raise start after a falling clk_ref edge and lower it
    one cycle later. Call E the first rising edge at which start is high and W
    the window.
@@ -695,14 +695,15 @@ is run on the transistors with the count logic at every corner, and the
 Plots
 -----
 
-Made by ``make plots`` on 2026-12-23 at commit c6c3a88 (``doc/plot_datasheet.py`` and
-``doc/plot_layout.py``), from runs of their own in ``build/plots/``:
-loopgain, rt_sweep and osc at the five corners on the extracted core, osc over
-8 mismatch seeds at tt (``crossings/devglass.toml``), and the model's growth
-at tt from ``model/devglass_tt.par``. The duty plot's osc runs are the duty
-run as it was then, from 50 µA over 5 µs; osc now starts it at 60 µA and runs
-3 µs, which moved the duty by under 0.01 points at tt and at ss_cold, its
-worst corner. The plots were not made again.
+Made by ``make plots SIGNOFF_RUN=… SIGNOFF_NAME=…`` at commit 2b5e458 on
+2026-12-24 (``doc/plot_datasheet.py`` and ``doc/plot_layout.py``), and each
+plot names its run in its lower right corner. The loop gain, the duty at the
+corners and the edge step come from the sign-off run of the clean-clone CI of
+35a3e7d, the run that the tables above quote (2b5e458 has the same circuits
+and benches). The transresistance sweep (rt_sweep at the five corners), the
+duty over 8 mismatch seeds at tt (osc, ``crossings/devglass.toml``) and the
+model's growth at tt (``model/devglass_tt.par``) are runs of ``make plots``
+itself in ``build/plots/``.
 
 .. figure:: loop_gain.png
 
@@ -723,6 +724,11 @@ worst corner. The plots were not made again.
 
    Clock duty at the operating amplitude over the corners and over 8 seeds
    at tt (osc, extracted core).
+
+.. figure:: edge_step.png
+
+   The clk edge against the disk current, period by period, while vdd steps
+   up by 50 mV and back, at the five corners (edge_step, extracted core).
 
 .. figure:: core_layout.png
 

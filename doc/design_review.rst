@@ -348,7 +348,7 @@ the macro or the level control are not built yet, and say so.
        fixed delay and an overdrive area at three input amplitudes, and the
        model's comparator uses them.
      - ``squarer_offset`` over 20 seeds at tt, ss_cold and ss_hot (at most
-       100 mV, from the duty row), ``tests/test_squarer_fit.py``, and the
+       90 mV, from the duty row), ``tests/test_squarer_fit.py``, and the
        model bench printing the model's duty beside the transistors'.
    * - 26
      - amp_supply, the squarer, the test mux and the new limiter are

@@ -175,8 +175,8 @@ amplitudes while it starts.
 Supply bounce
 -------------
 
-``benches/bounce.sp`` runs the whole oscillator with the disk preset at 70 µA,
-near the operating current, while a clock tree of four clkbuf_16, each driving
+``benches/bounce.sp`` runs the whole oscillator with the disk preset near the
+operating current (70 µA, and 40 µA since the limiter), while a clock tree of four clkbuf_16, each driving
 1 pF at 24 MHz, draws from the same vdd node. That node sits behind 1 Ω and
 2 nH with 200 pF of decoupling, which gives 26 mV of bounce at ss_cold and 39
 to 46 mV at tt and the fast corners. The bench prints the peak-to-peak spread
@@ -218,12 +218,18 @@ took 120 periods, the last two the 60 of CI.
      - 4.4 ps
      - 7.7 ps
      - 4.3 ps
-   * - With the limiter, extracted core, 60 periods
+   * - With the 16 µm limiter, extracted core, 60 periods, 70 µA
      - 4.0 ps
      - 3.7 ps
      - 2.3 ps
      - 8.2 ps
      - 4.1 ps
+   * - With the 32 µm limiter and the rebuilt squarer, 40 µA (CI run of 35a3e7d)
+     - 1.74 ps
+     - 1.47 ps
+     - 1.61 ps
+     - 2.49 ps
+     - 2.18 ps
 
 The floor with the logic idle was 1 to 1.2 ps in every run. That was the
 rounding of each edge to the six digits that meas keeps, 1 ps after 1 µs (see
@@ -272,10 +278,12 @@ last row of the first table is that circuit (``signoff sim
 signoff/devglass.toml bounce --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``), with
 34, 21, 27, 38 and 40 mV of bounce. amp_supply is a schematic, not drawn yet.
 
-With the limiter (last row of the first table) the spread falls at every
-corner but ff_cold, where it rises to 8.2 ps (7.6 ps in the CI run of
-1b2d096). The smaller swing gives a shallower DM slope at each zero crossing. The floor with the
-logic idle reads 0.08 to 0.69 ps (0.69 at ff_cold).
+With the 16 µm limiter and the disk still at 70 µA the spread fell at every
+corner but ff_cold, where it rose to 8.2 ps (7.6 ps in the CI run of
+1b2d096), with a floor of 0.08 to 0.69 ps. With the rebuilt squarer, the
+32 µm limiter and the preset at 40 µA, near the operating current that the
+limiter sets, the CI run of 35a3e7d reads 1.5 to 2.5 ps with the logic
+switching and 0.14 to 0.24 ps idle, for 20 to 40 mV of bounce.
 
 Slow supply step
 ----------------
@@ -365,12 +373,18 @@ share in brackets where it was printed.
      -
      -
      -
-   * - 3 with 2, 40 µA
+   * - 3 with 2, 40 µA, the CI run of 35a3e7d
      - −0.061 (−0.061)
-     - −0.405 (−0.262)
+     - −0.407 (−0.263)
      - −0.229 (−0.199)
      - −0.058 (−0.033)
      - −0.023 (−0.043)
+   * - The same, vss step
+     - 0.00004
+     - −0.0008
+     - −0.0002
+     - −0.00002
+     - 0.00006
 
 The limiter takes the amplifier's excess current near 0.9 V of DM swing, a
 level set by nfet thresholds to the common mode, and at rest it carries
@@ -702,6 +716,13 @@ transistor runs (the model bench aside) took 6,665 run-seconds: bounce 2,895
 (ten runs of 262 to 321 s, the first starting at 472 s and the last two at
 793 and 799 s), osc 1,575, testmode 1,075 and power 347. The spec check
 ended at 1,085 s with the last two bounce runs.
+
+The edge step bench added ten runs of 136 to 170 s (1,598 run-seconds) and the
+squarer offset bench 60 runs of about 10 s (620 run-seconds). Counted before
+they were added, on ``signoff sim`` runs beside other work, they came to about
+1,600 and 480 run-seconds. The clean-clone CI run of 35a3e7d took 24 min 42 s:
+1,312 s of spec check and 134 s of faults in devglass.toml, with bounce at
+3,188, osc 1,554 and testmode 1,075 run-seconds.
 
 Tried and not kept:
 

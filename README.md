@@ -77,7 +77,7 @@ corner:
 - the model's small-signal loop gain is within 0.002 % of the transistors' broken loop, its operating current within 8.7 % of the transistors', and its 1024-cycle TEST count within 0.28 of 5150.7;
 - TEST on with no tone moves the DM output by under 0.02 mV and the amplifier's supply current by under 0.01 %;
 - with en low the IP draws at most 3.97 µA (ff_hot) and clk stays below 1 mV;
-- the squarer keeps its duty within 49.3 to 51.5 % over 0.1 to 0.8 V of input, adds 10.9 fF to each output, and its offset stays within -29 to +60 mV over 20 seeds at tt, ss_cold and ss_hot against our 100 mV;
+- the squarer keeps its duty within 49.3 to 51.5 % over 0.1 to 0.8 V of input, adds 10.9 fF to each output, and its offset stays within -29 to +60 mV over 20 seeds at tt, ss_cold and ss_hot against our 90 mV;
 - the test mux keeps inp and inn balanced within 0.001 fF with at most 2.4 kΩ of on-resistance.
 
 The edge step bench runs the whole oscillator with the real disk (Q 130,000)

@@ -16,4 +16,4 @@ The model places an edge in the step that sees its crossing, which can come up t
 
 ## Mismatch
 
-Over 20 mismatch seeds the offset reads −49 to +11 mV at tt, −36 to +19 mV at ss_cold and −47 to +12 mV at ss_hot, a sigma of 16 to 18 mV. At the operating amplitude that moves the duty cycle by under 0.5 %, and the squarer_offset row holds each seed to 100 mV. At the smallest specified input, 0.1 V peak, one sigma moves the duty by about 6 %, so the squarer_duty_small row, which is judged without mismatch, would fail on many seeds.
+Over 20 mismatch seeds the old squarer's offset read −49 to +11 mV at tt, −36 to +19 mV at ss_cold and −47 to +12 mV at ss_hot, a sigma of 16 to 18 mV, and the rebuilt squarer's reads −29 to +60 mV over the three corners. At the operating amplitude that moves the duty cycle by up to about 2 points, and the squarer_offset row holds each seed to 90 mV. At the smallest specified input, 0.1 V peak, one sigma moves the duty by about 6 %, so the squarer_duty_small row, which is judged without mismatch, would fail on many seeds.

@@ -10,4 +10,4 @@ The model takes the TEST path as the admittance from test_pad into the amplifier
 
 ## Fix
 
-The model keeps the series RC wherever the admittance is one, and otherwise models the path by its admittance at the tone frequency alone (the pad voltage and its copy leading by 90 degrees at the tone), with a message. A model test flips the sign of the typical case's conductance and still counts the 16-cycle TEST window within one count. Under the fault the model now runs at every corner, its loop gain is negative, the bonded count reads 0, and count_model fails at all five corners as it should.
+The model keeps the series RC wherever the admittance is one, and otherwise models the path by its admittance at the tone frequency alone (the pad voltage and its copy leading by 90 degrees at the tone), with a message. A model test flips the sign of the typical case's conductance and still counts the 16-cycle TEST window within one count. On a copy with the fault planted (`signoff sim signoff/devglass.toml model --corner tt,ff_hot,ss_cold`), the model now runs at each of those corners, its loop gain is negative, the bonded count reads 0, and count_error is 6246.4 against the row's one count. At ss_hot and ff_cold, where the CI run of 35a3e7d already had figures under the fault, count_error read 6246.4 as well.

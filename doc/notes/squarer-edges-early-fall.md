@@ -10,4 +10,4 @@ The measurement took each clock edge as the first one after its input zero cross
 
 ## Fix
 
-`benches/lib/squarer_edges.sp` looks for each clock edge from a quarter period before its crossing, so an edge ahead of its crossing reads as a negative delay. A test case has its falling edge 0.5 ns ahead. The 60 seeds at tt, ss_cold and ss_hot then read −28.8 to +59.6 mV of offset, against the row's 100 mV.
+`benches/lib/squarer_edges.sp` looks for each clock edge from a quarter period before its crossing, so an edge ahead of its crossing reads as a negative delay. A test case has its falling edge 0.5 ns ahead. The 60 seeds at tt, ss_cold and ss_hot then read −28.8 to +59.6 mV of offset, against the row's 90 mV.
