@@ -131,11 +131,12 @@ Specification
 
 Each figure is the worst over the five corners of the specification (and over
 the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean
-clone of commit 35a3e7d on 2026-12-24, with the limiter and the rebuilt
-squarer. That run's sign-off failed on one planted fault, which the model's
-TEST path then stopped on (see the design note on the model and the
-swapped-feedback fault); the fix changes the model only where the TEST
-admittance is not a series RC, which it is in every run below. "Extracted
+clone of commit aee6958 on 2026-12-24, with the limiter and the rebuilt
+squarer. Every figure of the two tables below equals that of the earlier
+clean-clone run of 35a3e7d, whose sign-off failed on one planted fault that
+the model's TEST path stopped on (see the design note on the model and the
+swapped-feedback fault). The fix changes the model only where the TEST
+admittance is not a series RC, which it is in every run without a fault. "Extracted
 core" means that tia_core, feedback, cmfb and bias_filter are simulated from
 their extracted layouts (capacitance only), while amp_supply, the limiter,
 the squarer and the test mux are schematics and the routes between blocks
@@ -420,7 +421,7 @@ Frequency pulling
 
 The amplifier's phase at the carrier moves the oscillation off the disk's
 series resonance by tan φ/(2Q). With the loop phase of the model at each
-corner (the model bench in the CI run of 35a3e7d, parameters from the
+corner (the model bench in the CI run of aee6958, parameters from the
 extracted core, the phase of the broken loop as the loopgain bench takes it)
 and Q = 130,000:
 
@@ -491,7 +492,7 @@ the disk at the model's operating amplitude with the clock valid at once, for
 counts. vlevel above 0.1 V is flagged, because the level shunts are not
 characterised.
 
-The model bench at each corner, from the CI run of 35a3e7d (Q 130,000 unless
+The model bench at each corner, from the CI run of aee6958 (Q 130,000 unless
 said; the transistor rows are the model bench's own runs of the extracted
 core):
 
@@ -695,12 +696,14 @@ is run on the transistors with the count logic at every corner, and the
 Plots
 -----
 
-Made by ``make plots SIGNOFF_RUN=… SIGNOFF_NAME=…`` at commit 2b5e458 on
-2026-12-24 (``doc/plot_datasheet.py`` and ``doc/plot_layout.py``), and each
-plot names its run in its lower right corner. The loop gain, the duty at the
-corners and the edge step come from the sign-off run of the clean-clone CI of
-35a3e7d, the run that the tables above quote (2b5e458 has the same circuits
-and benches). The transresistance sweep (rt_sweep at the five corners), the
+Made by ``make plots SIGNOFF_RUN=… SIGNOFF_NAME=…`` (``doc/plot_datasheet.py``
+and ``doc/plot_layout.py``) on 2026-12-24, and each plot names its run in its
+lower right corner. The loop gain, the duty at the corners and the edge step
+come from the sign-off run of the clean-clone CI of aee6958, the run that the
+tables above quote. The plots' own runs were made at commit 2b5e458, which has
+the same circuits, benches and model parameters as aee6958; the last step,
+``doc/plot_datasheet.py``, was rerun by hand with the same settings once the
+CI of aee6958 had ended. The transresistance sweep (rt_sweep at the five corners), the
 duty over 8 mismatch seeds at tt (osc, ``crossings/devglass.toml``) and the
 model's growth at tt (``model/devglass_tt.par``) are runs of ``make plots``
 itself in ``build/plots/``.

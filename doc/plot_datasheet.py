@@ -133,8 +133,10 @@ def edge_step():
         reference = edge_delay.rising_crossings(time, vectors["motional"])[:-1]
         period = np.median(np.diff(reference))
         clk = edge_delay.rising_crossings(time, vectors["clk"] - 0.5 * (vectors["vdd"] + vectors["vss"]))
-        delay = edge_delay.delays(reference, clk, period)
-        axis.plot(1e6 * reference, 1e12 * (delay - delay[10]), label=corner)
+        # from the end of the preset's settling
+        settled = reference[edge_delay.SETTLE:]
+        delay = edge_delay.delays(settled, clk, period)
+        axis.plot(1e6 * settled, 1e12 * (delay - delay[0]), label=corner)
     supply = vectors["vdd"] - vectors["vss"]
     step = axis.twinx()
     step.plot(1e6 * time, 1e3 * (supply - supply[0]), color="grey", linewidth=0.8)

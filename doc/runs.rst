@@ -224,7 +224,7 @@ took 120 periods, the last two the 60 of CI.
      - 2.3 ps
      - 8.2 ps
      - 4.1 ps
-   * - With the 32 µm limiter and the rebuilt squarer, 40 µA (CI run of 35a3e7d)
+   * - With the 32 µm limiter and the rebuilt squarer, 40 µA (CI run of aee6958)
      - 1.74 ps
      - 1.47 ps
      - 1.61 ps
@@ -282,7 +282,7 @@ With the 16 µm limiter and the disk still at 70 µA the spread fell at every
 corner but ff_cold, where it rose to 8.2 ps (7.6 ps in the CI run of
 1b2d096), with a floor of 0.08 to 0.69 ps. With the rebuilt squarer, the
 32 µm limiter and the preset at 40 µA, near the operating current that the
-limiter sets, the CI run of 35a3e7d reads 1.5 to 2.5 ps with the logic
+limiter sets, the CI run of aee6958 reads 1.5 to 2.5 ps with the logic
 switching and 0.14 to 0.24 ps idle, for 20 to 40 mV of bounce.
 
 Slow supply step
@@ -373,7 +373,7 @@ share in brackets where it was printed.
      -
      -
      -
-   * - 3 with 2, 40 µA, the CI run of 35a3e7d
+   * - 3 with 2, 40 µA, the CI run of aee6958
      - −0.061 (−0.061)
      - −0.407 (−0.263)
      - −0.229 (−0.199)
@@ -722,7 +722,10 @@ squarer offset bench 60 runs of about 10 s (620 run-seconds). Counted before
 they were added, on ``signoff sim`` runs beside other work, they came to about
 1,600 and 480 run-seconds. The clean-clone CI run of 35a3e7d took 24 min 42 s:
 1,312 s of spec check and 134 s of faults in devglass.toml, with bounce at
-3,188, osc 1,554 and testmode 1,075 run-seconds.
+3,188, osc 1,554 and testmode 1,075 run-seconds. The clean-clone CI run of
+aee6958, with the same benches, took 23 min 47 s: 1,235 s of spec check and
+156 s of faults, and ended in SIGNOFF OPEN for devglass (the edge_vdd row on
+the pending list) and SIGNOFF PASS for core.
 
 Tried and not kept:
 

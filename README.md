@@ -40,8 +40,8 @@ Magic, LVS-clean and DRC-clean, and every bench simulates their extracted
 netlists (capacitance only). amp_supply, the limiter, the squarer and the test
 mux are still schematics with wire estimates, and the routes between the drawn
 blocks are estimates in the upper SPICE level, which is what "extracted core"
-means below. The figures come from `.ci/run` on a clean clone of commit 35a3e7d
-on 2026-12-24, over the five corners of the specification; each is the worst
+means below. The figures come from `.ci/run` on a clean clone of commit aee6958
+on 2026-12-24 (the run of 35a3e7d before it gave the same figures), over the five corners of the specification; each is the worst
 over the corners (and over the 20 mismatch seeds where the row has them).
 
 | Row | Limit | Figure | Worst at | Source |
@@ -141,14 +141,17 @@ synthesises it in Yosys, runs the unit tests in `tests/` with pytest, and then
 rows of the whole IP, whose output streams, and `core.toml` for DRC, LVS and
 extraction of the drawn blocks with one row on each block alone, whose log
 (`build/logs/core.log`) is printed once both have ended. CI calls
-it from `.ci/run`, which installs what is missing first. On 2026-12-23
-`.ci/run` on a clean clone of commit 1b2d096, with an empty HOME, took 21 min
-44 s on this machine's 8 cores (1,085 s of benches and 184 s of faults in
-devglass.toml) and ended in SIGNOFF PASS for both configurations. The
-machine's pace varies: osc took 301 to 328 s a corner in that run, against
-472 to 501 s in the earlier run of 3a53ac2, which took 29 min 57 s.
-Most of the time is the whole-circuit osc, testmode and bounce runs at five
-corners; the runs document, section "Time of the whole-circuit benches", has
+it from `.ci/run`, which installs what is missing first. On 2026-12-24
+`.ci/run` on a clean clone of commit aee6958, with an empty HOME, took 23 min
+47 s on this machine's 8 cores (1,235 s of benches and 156 s of faults in
+devglass.toml). It ended in SIGNOFF OPEN for devglass.toml, whose one failing
+row is on `signoff/pending`, and SIGNOFF PASS for core.toml. The machine's
+pace varies: the run of 3a53ac2, with less work than now (no edge step or
+squarer offset bench), took 29 min 57 s at its slowest pace, with osc at 472
+to 501 s a corner against 301 to 311 s in the run of aee6958, so a machine that
+slow could take today's work past 30 minutes.
+Most of the time is the whole-circuit osc, testmode, bounce and edge step runs
+at five corners; the runs document, section "Time of the whole-circuit benches", has
 the changes that brought it down from 31 min 6 s and those tried and not kept.
 
 ## Make targets
