@@ -1,7 +1,8 @@
-* Mean delay from each zero crossing of edge_input to the next edge of
-* edge_clock through edge_level, over edge_cycles periods from edge_from
+* Mean delay from each zero crossing of edge_input to its edge of edge_clock
+* through edge_level, over edge_cycles periods from edge_from
 * Include inside .control after tran. edge_from must lie near a negative peak
-* of edge_input, so that every clock edge counted follows its own crossing.
+* of edge_input, and each edge must fall within a quarter period before its
+* crossing and three quarters after it; an edge ahead reads as negative.
 * The results are left in edge_rise, edge_fall (s) and edge_amplitude (V).
 let edge_count = 0
 let edge_count = length(edge_input)
