@@ -4,6 +4,4 @@
 Xamp vdd vss iref en vlevel inp inn outp outn vbn_sq devglass_amp
 Xsquarer vdd vss outp outn vbn_sq en clk squarer
 Xmux vdd vss test test_pad inp inn test_mux
-* route from the bias block to the squarer
-Cvbn_sq vbn_sq vss 10f
 .ends devglass
