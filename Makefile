@@ -39,6 +39,11 @@ build/layout/%.gds: layout/%.tcl
 	  < /dev/null > $*.log 2>&1
 	@if grep -q '^Error' build/layout/$*.log || ! test -s $@; then tail -20 build/layout/$*.log; rm -f $@; exit 1; fi
 
+# The upper levels read their leaves' GDS
+AMP_LEAVES := bias_filter amp_supply tia_core feedback cmfb limiter
+build/layout/devglass_amp.gds: $(AMP_LEAVES:%=build/layout/%.gds)
+build/layout/devglass.gds: build/layout/devglass_amp.gds build/layout/squarer.gds build/layout/test_mux.gds
+
 rtl: build/devglass_count.vvp
 
 build/devglass_count.vvp: rtl/devglass_count_cosim.sv rtl/devglass_count.sv

@@ -1,6 +1,4 @@
 bias_lines: each filtered gate line against its own rail, ripple on vdd
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 .include $ROOT/benches/lib/clkload.sp
@@ -21,8 +19,8 @@ Xload vdd vss clk clkload
 * and the filter's attenuation from 10 kHz to 1 MHz
 .control
 ac dec 50 1e3 100e6
-let vbn_ripple = mag(v(xdut.xamp.vbn))
-let vbp_ripple = mag(v(xdut.xamp.vbp) - v(xdut.xamp.vdd_amp))
+let vbn_ripple = mag(v(xdut.xamp_vbn))
+let vbp_ripple = mag(v(xdut.xamp_vbp) - v(xdut.xamp_vdd_amp))
 meas ac vbn_low find vbn_ripple at=1e4
 meas ac vbp_low find vbp_ripple at=1e4
 meas ac vbn_high find vbn_ripple at=1e6

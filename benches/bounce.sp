@@ -1,6 +1,4 @@
 bounce: clk period spread with the supply shared by switching logic
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/disk.sp
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp

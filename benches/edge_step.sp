@@ -1,6 +1,4 @@
 edge_step: clk edge delay against a slow step of the shared supply or ground
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/disk.sp
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp

@@ -1,6 +1,4 @@
 osc: whole oscillator on transistors, drift from a 20 uA preset, duty at the operating amplitude
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/disk.sp
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp

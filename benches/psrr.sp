@@ -1,6 +1,4 @@
 psrr: supply ripple to the differential output at 1 MHz
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/disk.sp
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
@@ -24,8 +22,8 @@ Itest inn inp dc 0 ac {1 - ripple}
 .control
 op
 let out_cm_v = (v(outp) + v(outn))/2
-let load_headroom_v = v(xdut.xamp.vdd_amp) - out_cm_v
-let tail_v = v(xdut.xamp.xcore.tail)
+let load_headroom_v = v(xdut.xamp_vdd_amp) - out_cm_v
+let tail_v = v(xdut.xamp_xcore_tail)
 let offset_mv = 1e3*(v(outp) - v(outn))
 print out_cm_v load_headroom_v tail_v offset_mv
 

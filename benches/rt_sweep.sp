@@ -1,6 +1,4 @@
 rt_sweep: DM transresistance against frequency, with the pads and the disk's feedthrough
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 .include $ROOT/benches/lib/clkload.sp

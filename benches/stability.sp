@@ -1,5 +1,5 @@
 stability: DM and CMFB loops by two injections, motional branch removed
-.include $ROOT/spice/devglass_amp.spice
+.include $ROOT/build/routes.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 .include $ROOT/benches/lib/clkload.sp
@@ -20,8 +20,8 @@ Xfeedback inp inn outp outn vlevel vss feedback
 Xcmfb vdd_amp vss outp outn vcmfb vbn vbp cmfb
 Xbias vdd_amp vss iref en vbn vbp vbn_sq bias_filter
 Xlimit outp outn vss limiter
-Xwiring vss inp inn outp outn vbn vbp vcmfb devglass_amp_wiring
-Cvbn_sq vbn_sq vss 10f
+* Routes between the leaves as the macro's extraction holds them
+Xroutes vss inp inn outp outn vbn vbp vcmfb vdd_amp vbn_sq devglass_routes
 Xsquarer vdd vss outp outn vbn_sq en clk squarer
 Xmux vdd vss test test_pad inp inn test_mux
 Xtester test_pad tester amplitude=0

@@ -1,5 +1,4 @@
 startup: supply ramp with en high, bias and output common mode settling
-.include $ROOT/spice/devglass_amp.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 
@@ -24,8 +23,8 @@ let settle_a = -i(vdd)
 let settle_b = (v(outp) + v(outn))/2
 
 * both boosts must have let go, their gates at vss
-meas tran boost_vbn_gate_v find v(xamp.xbias.vbn_sense) at=150u
-meas tran boost_vbp_gate_v find v(xamp.xbias.vbp_boost) at=150u
+meas tran boost_vbn_gate_v find v(xamp.xbias_vbn_sense) at=150u
+meas tran boost_vbp_gate_v find v(xamp.xbias_vbp_boost) at=150u
 .endc
 .include $ROOT/benches/lib/settle.sp
 .end

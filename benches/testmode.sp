@@ -1,6 +1,4 @@
 testmode: count test in TEST mode on transistors, 16-cycle window
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 .include $ROOT/benches/lib/tester.sp

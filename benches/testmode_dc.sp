@@ -1,6 +1,4 @@
 testmode_dc: TEST on with no tone, against TEST off
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 .include $ROOT/benches/lib/clkload.sp
@@ -29,13 +27,13 @@ Xload vdd vss clk clkload
 op
 let offset_on = v(outp) - v(outn)
 let supply_on = -i(vdd)
-let tail_on = v(xamp.xcore.tail)
+let tail_on = v(xamp.xcore_tail)
 alter vtest dc=0
 op
 let dm_offset_mv = 1e3*op1.offset_on
 let dm_shift_mv = 1e3*(op1.offset_on - (v(outp) - v(outn)))
 let supply_change_pct = 100*(op1.supply_on/(-i(vdd)) - 1)
-let tail_shift_mv = 1e3*(op1.tail_on - v(xamp.xcore.tail))
+let tail_shift_mv = 1e3*(op1.tail_on - v(xamp.xcore_tail))
 print dm_offset_mv dm_shift_mv supply_change_pct tail_shift_mv
 .endc
 .end

@@ -59,9 +59,9 @@ proc tag {name layer x y} {
 # tia_core's inputs face left, its outputs right; cmfb and feedback are
 # turned a quarter so that their sense and output pins face tia_core.
 # amp_supply's pins on its left edge, heights in its own coordinates
-set supply_pin(vdd_amp) 70.0
-set supply_pin(vdd) 40.0
-set supply_pin(vss) 5.0
+set supply_pin(vdd_amp) 71.5
+set supply_pin(vdd) 69.5
+set supply_pin(vss) 0.75
 
 place bias_filter Xbias 0 0
 place amp_supply Xsupply 1.0 1.0

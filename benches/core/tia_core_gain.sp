@@ -1,5 +1,5 @@
 tia_core_gain: DM voltage gain at 61 MHz, gates to outputs, amplifier loads in place
-.include $ROOT/spice/devglass_amp.spice
+.include $ROOT/build/routes.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 
@@ -15,8 +15,8 @@ Xcore vdd vss gatep gaten outp outn vbn vbp vcmfb tia_core
 Xfeedback inp inn outp outn vlevel vss feedback
 Xcmfb vdd vss outp outn vcmfb vbn vbp cmfb
 Xbias vdd vss iref en vbn vbp vbn_sq bias_filter
-Xwiring vss inp inn outp outn vbn vbp vcmfb devglass_amp_wiring
-Cvbn_sq vbn_sq vss 10f
+* Routes between the leaves as the macro's extraction holds them
+Xroutes vss inp inn outp outn vbn vbp vcmfb vdd vbn_sq devglass_routes
 * squarer input, 11 fF a side on the whole circuit's squarer_input bench
 Csquarerp outp vss 11f
 Csquarern outn vss 11f

@@ -1,5 +1,4 @@
 model bias: bias and output common mode settling after en rises
-.include $ROOT/spice/devglass_amp.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 

@@ -1,6 +1,4 @@
 model limit: fundamentals of v(outp,outn) and v(inp,inn) against the amplitude of a 61 MHz DM input current
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
 .include $ROOT/benches/lib/clkload.sp

@@ -1,6 +1,4 @@
 model op: the transistors' own operating motional current and clock duty
-.include $ROOT/spice/devglass_amp.spice
-.include $ROOT/spice/devglass.spice
 .include $ROOT/benches/lib/disk.sp
 .include $ROOT/benches/lib/pads.sp
 .include $ROOT/benches/lib/iref.sp
