@@ -183,35 +183,3 @@ C {devices/lab_pin.sym} 1280 -140 0 0 {name=p46 lab=test}
 C {devices/lab_pin.sym} 1320 -110 0 1 {name=p47 lab=vss}
 C {devices/lab_pin.sym} 1320 -140 0 1 {name=p48 lab=vss}
 T {makes test_b} 1260 -90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 120 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 0 90 0 1 {name=p49 lab=res_p}
-C {devices/lab_pin.sym} 0 150 0 1 {name=p50 lab=vss}
-T {MIM bottom plate} -40 170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 260 120 0 0 {name=Cw2
-m=1
-value=20f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 260 90 0 1 {name=p51 lab=res_n}
-C {devices/lab_pin.sym} 260 150 0 1 {name=p52 lab=vss}
-T {MIM bottom plate} 220 170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 120 0 0 {name=Cw3
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 520 90 0 1 {name=p53 lab=inp}
-C {devices/lab_pin.sym} 520 150 0 1 {name=p54 lab=vss}
-T {route to inp} 480 170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 780 120 0 0 {name=Cw4
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 780 90 0 1 {name=p55 lab=inn}
-C {devices/lab_pin.sym} 780 150 0 1 {name=p56 lab=vss}
-T {route to inn} 740 170 0 0 0.2 0.2 {}
