@@ -98,7 +98,7 @@ proc branch {s names nets} {
     lassign $names rn cn mn mp mc
     lassign $nets plate node
 
-    # MIM pair with its bottom plates joined, R under its upper edge
+    # MIM pair with its bottom plates joined, R under its outer edge
     place $mim $cn $x_mim 25.3
     r m3 [expr {$x_mim - 0.6}] 14.0 [expr {$x_mim + 0.6}] 36.6
     place $res $rn $x_res $dy_res 90
@@ -130,7 +130,6 @@ proc branch {s names nets} {
 
     # nfet: fingers joined by a poly bar over the top heads, drain down to the pin line
     r poly 40.595 5.09 41.405 5.44
-    r m1 40.615 2.45 40.905 2.84
     foreach dy {3.3 3.8} { v via1 41.0 $dy }
     r m2 40.84 1.25 41.16 3.96
     foreach x {40.52 41.48} {
@@ -151,7 +150,6 @@ proc branch {s names nets} {
     }
     r m2 37.56 10.34 46.8 10.66
     r m1 $x_test_b [expr {$dy_gate_b - 0.115}] 46.475 [expr {$dy_gate_b + 0.115}]
-    r m1 45.525 6.965 46.475 7.195
 
     # Output line to the right edge
     r m2 40.84 1.25 50.0 1.75
@@ -163,9 +161,13 @@ proc branch {s names nets} {
     r m1 37.56 10.31 37.88 10.69
     v via1 37.72 10.5
     r m1 37.355 10.87 37.645 $dy_gate_b
+
+    # Unused gate pads, grown to the metal1 minimum area
+    r m1 40.615 2.45 40.905 2.84
+    r m1 45.525 6.965 46.475 7.195
     r m1 37.355 9.75 37.645 10.13
 
-    # Rings: nfet and clamp to the vss track, pfet to the vdd track under the MIM
+    # Rings: nfet to the vss track, pfet to the vdd track under the MIM
     v mcon 39.95 $dy_vss
     r m1 0.0 [expr {$dy_vss - 0.145}] 40.095 [expr {$dy_vss + 0.145}]
     v via1 $x_vss $dy_vss
@@ -188,23 +190,32 @@ set inverter_p [device sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 guard 1]
 set inverter_n [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1]
 place $inverter_p m7 12.0 0
 place $inverter_n m8 16.0 0
+
+# vdd to the pfet source and ring
 rect m1 [expr {$x_vdd - 0.16}] 36.85 11.895 37.15
 v via1 $x_vdd 0
 v mcon 11.21 0
+
+# test onto the upper gate pads
+v via1 $x_test 0.8
 rect m1 8.84 37.65 16.145 37.935
 rect m1 15.855 37.37 16.145 37.935
 rect m1 11.855 35.9 12.145 36.295
 rect m1 15.855 36.25 16.145 36.63
-v via1 $x_test 0.8
+
+# test_b up to the live branch's gate track, hopping the vss track on metal2
 rect m1 12.105 36.84 15.895 37.16
 v via1 $x_test_b 0
 rect m2 [expr {$x_test_b - 0.16}] 36.84 [expr {$x_test_b + 0.16}] 41.16
 v via1 $x_test_b 4.0
 rect m1 [expr {$x_test_b - 0.15}] 40.84 [expr {$x_test_b + 0.15}] [at $dy_gate_b]
+tag test_b m1 $x_test_b 45.0
+
+# The nfet source leaves sideways before it drops to the twin's vss track,
+# since straight down it would cross the lower gate pad.
 rect m1 16.105 36.79 16.73 37.21
 rect m1 16.5 [at [expr {-$dy_vss - 0.145}]] 16.73 37.21
 v mcon 16.615 -0.995
-tag test_b m1 $x_test_b 45.0
 
 # Twin gates: M4 to vss, M5 and M6 to vdd
 set side -1
