@@ -109,6 +109,13 @@ plots: layout
 	SIGNOFF_RUN=$(SIGNOFF_RUN) SIGNOFF_NAME="$(SIGNOFF_NAME)" \
 	  PLOTS_NAME="make plots at commit $$(git rev-parse --short HEAD)" python3 doc/plot_datasheet.py
 
+# Route capacitance of the macro beyond its leaves, for the decks that wire
+# the leaves by hand (stability, the tia_core block bench)
+build/routes.spice: benches/route_caps.py spice/devglass.spice spice/devglass_amp.spice $(NETLISTS) $(LAYOUTS)
+	signoff extract signoff/core.toml > build/routes.log
+	python3 benches/route_caps.py build/extracted/devglass.spice build/extracted $@ \
+	  spice/devglass.spice spice/devglass_amp.spice >> build/routes.log
+
 # README test command: unit tests, then every sign-off configuration
 check: netlist rtl layout unit signoff
 
@@ -121,7 +128,7 @@ unit: netlist rtl
 # first extraction leaves idle; each writes a log, printed once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-signoff: netlist rtl layout
+signoff: netlist rtl layout build/routes.spice
 	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending || echo "  none"
 	@mkdir -p build/logs; pids=(); \
 	for config in $(OTHER_CONFIGS); do \

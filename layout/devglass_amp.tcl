@@ -71,8 +71,8 @@ place feedback Xfeedback 101.5 -60 90
 place limiter Xlimit 122 -60
 
 # Supply straps on metal3 under the bias filter, full width
-set left -8.0
-set right 265.0
+set left -7.8
+set right 264.0
 set strap(vdd) -2.3
 set strap(vss) -3.9
 foreach net {vdd vss} {
@@ -81,16 +81,14 @@ foreach net {vdd vss} {
 
 # Left channel: metal2 lanes from the bias filter's channel down to the top
 # channel under the straps. Inner lanes turn right first, so no two cross.
-set lanes {en vbn_sq vdd_amp vbn vbp vlevel vss vdd iref}
-foreach net $lanes k [lsearch -all $lanes *] {
-    set lane($net) [expr {-2.8 - 0.6 * $k}]
+# vdd and vss sit 1.5 um apart, over the test mux's supply pins below.
+foreach net {en vbn_sq vdd_amp vbn vbp vlevel} k {0 1 2 3 4 5} {
+    set lane($net) [expr {-2.8 - 0.5 * $k}]
+    set turn($net) [expr {-1.9 - 0.5 * $k}]
 }
-set turn(en) -2.0
-set turn(vbn_sq) -2.6
-set turn(vdd_amp) -3.2
-set turn(vbn) -3.8
-set turn(vbp) -4.4
-set turn(vlevel) -5.0
+set lane(vdd) -5.9
+set lane(iref) -6.65
+set lane(vss) -7.4
 set turn(vss) $strap(vss)
 set turn(vdd) $strap(vdd)
 set turn(iref) 94.5
@@ -125,16 +123,17 @@ vwire m2 $lane(vdd) $turn(vdd) [expr {1.0 + $supply_pin(vdd)}]
 
 # Top channel: en and vbn_sq run on to the squarer; the bias lines turn down
 # into the bias channel left of tia_core, the highest turning farthest right
-set far 195.0
+set far(en) 192.0
+set far(vbn_sq) 191.3
 foreach net {en vbn_sq} {
-    hwire m2 $lane($net) $far $turn($net)
+    hwire m2 $lane($net) $far($net) $turn($net)
 }
-foreach net {vdd_amp vbn vbp vlevel} x {44.7 44.1 43.5 42.9} {
+foreach net {vdd_amp vbn vbp vlevel} x {45.1 44.6 44.1 43.6} {
     hwire m2 $lane($net) $x $turn($net)
     set drop($net) $x
 }
-set drop(vss) 45.3
-set drop(vcmfb) 45.9
+set drop(vss) 45.7
+set drop(vcmfb) 46.2
 via via2 $drop(vss) $strap(vss)
 
 # Bias bus on metal3 over tia_core to cmfb's pins, which face down
@@ -194,9 +193,9 @@ hwire m3 $pin_x(vss) 100.0 $bus(vss) 0.4
 
 # Inputs: metal4 from tia_core's gates down to the disk pins, inp nearer the
 # test mux; feedback's inputs reached under tia_core
-set bottom -75.0
-set in_x(inp) 46.6
-set in_x(inn) 47.8
+set bottom -80.0
+set in_x(inp) 46.95
+set in_x(inn) 47.95
 set tia_in(inp) -36.65
 set tia_in(inn) -37.45
 foreach net {inp inn} {
@@ -223,10 +222,11 @@ set tia_out(outp) -26.8
 set tia_out(outn) -27.6
 set sense(outp) {80.7 -9.18}
 set sense(outn) {84.1 -24.18}
-set run(outp) -50.5
-set run(outn) -49.5
-set bus_x(outp) 117.0
-set bus_x(outn) 118.2
+# outn takes the lower run, beside feedback's inp side, which it feeds anyway
+set run(outp) -49.5
+set run(outn) -50.5
+set bus_x(outp) 118.2
+set bus_x(outn) 117.0
 foreach net {outp outn} {
     lassign $sense($net) sx sy
     hwire m2 74.0 $out_x($net) $tia_out($net) 0.4
@@ -253,7 +253,7 @@ proc ring_side {x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     rect m1 $x1 $y1 $x2 $y2
 }
-set ring {41.8 -73.5 181.2 -7.0}
+set ring {42.7 -73.5 181.2 -7.0}
 lassign $ring rx1 ry1 rx2 ry2
 ring_side $rx1 $ry1 [expr {$rx1 + 0.6}] $ry2
 ring_side [expr {$rx2 - 0.6}] $ry1 $rx2 $ry2
@@ -283,7 +283,7 @@ foreach net {inp inn} index {6 7} {
 foreach net {outp outn} index {8 9} {
     pin $net m3 $index [expr {$bus_x($net) - 0.15}] [expr {$bottom - 0.15}] [expr {$bus_x($net) + 0.15}] [expr {$bottom + 0.5}]
 }
-pin vbn_sq m2 10 [expr {$far - 0.5}] [expr {$turn(vbn_sq) - 0.15}] [expr {$far + 0.15}] [expr {$turn(vbn_sq) + 0.15}]
+pin vbn_sq m2 10 [expr {$far(vbn_sq) - 0.5}] [expr {$turn(vbn_sq) - 0.15}] [expr {$far(vbn_sq) + 0.15}] [expr {$turn(vbn_sq) + 0.15}]
 
 gds write devglass_amp
 quit -noprompt
