@@ -99,8 +99,8 @@ GROWTH_TB := iverilog -g2012 -Wall -Wno-timescale -s model_tb -o build/plots/gro
 plots: layout
 	@test -n "$(SIGNOFF_NAME)" || { echo "plots: SIGNOFF_NAME must name the sign-off run in $(SIGNOFF_RUN)"; exit 1; }
 	@test -f $(SIGNOFF_RUN)/report.json || { echo "plots: no sign-off run in $(SIGNOFF_RUN)"; exit 1; }
-	$(PYTHON_EXE) doc/plot_layout.py
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 doc/plot_layout.py
 	signoff sim $(CONFIG) rt_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/plots/corners
 	signoff sim crossings/devglass.toml osc --corner tt --samples 8 -j 8 --out build/plots/duty_seeds
 	mkdir -p build/plots/growth

@@ -4,9 +4,31 @@ import os
 import sys
 from pathlib import Path
 
-# Totals only: each resistor also lists its 1/f and thermal parts
-PREFIX = "onoise_r.xdut.xamp.xfeedback."
+# The macro is one flat extraction, so the Rf segments are found in the
+# bench's cell netlist: feedback's poly resistors, each with an end on an
+# amplifier input or output. Totals only: each resistor also lists its 1/f
+# and thermal parts.
+MODEL = "sky130_fd_pr__res_high_po_0p69"
+ENDS = {"inp", "inn", "outp", "outn"}
 PARTS = ("_1overf", "_thermal")
+
+
+def rf_instances(path, top="devglass"):
+    names = []
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = fields[1] == top
+        elif fields[0].startswith(".ends"):
+            inside = False
+        elif inside and fields[0].startswith("x") and MODEL in fields and ENDS & set(fields[1:3]):
+            names.append(fields[0])
+    if not names:
+        raise ValueError(f"{path}: no feedback resistors in {top}")
+    return names
 
 
 def read_ascii_raw(path):
@@ -31,21 +53,22 @@ def read_ascii_raw(path):
     return dict(zip(names, values))
 
 
-def rf_share_pct(vectors):
+def rf_share_pct(vectors, instances):
     total = vectors.get("onoise_spectrum")
     if total is None or total <= 0:
         raise ValueError("no onoise_spectrum")
+    prefixes = tuple(f"onoise_r.xdut.{name}." for name in instances)
     resistors = [value for name, value in vectors.items()
-                 if name.startswith(PREFIX) and not name.endswith(PARTS)]
+                 if name.startswith(prefixes) and not name.endswith(PARTS)]
     if not resistors or sum(resistors) <= 0:
-        raise ValueError(f"no noise from resistors under {PREFIX}")
+        raise ValueError(f"no noise from the resistors {', '.join(instances)}")
     return 100 * sum(value**2 for value in resistors) / total**2
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        share = rf_share_pct(read_ascii_raw(folder / "noise.raw"))
+        share = rf_share_pct(read_ascii_raw(folder / "noise.raw"), rf_instances(folder / "cells.spice"))
     except (OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

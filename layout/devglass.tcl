@@ -110,11 +110,11 @@ via via3 $in_x(inn) -50.0
 # clk on the right edge.
 set sq_w 70.0
 set sq_h 72.0
-array set sq_top {vdd 60.0 vss 65.0 vbn_sq 20.0 en 30.0}
-array set sq_left {inp 40.0 inn 36.0}
-set sq_clk 50.0
-set clk_x 263.8
-set sq_x [expr {$clk_x - 0.15 - $sq_w}]
+array set sq_top {vdd 42.5 vss 45.7 vbn_sq 47.1 en 46.4}
+array set sq_left {inp 45.5 inn 42.5}
+set sq_clk 9.7
+set clk_x 264.0
+set sq_x [expr {$clk_x - 0.35 - $sq_w}]
 set sq_top_y -6.0
 set sq_y [expr {$sq_top_y - $sq_h}]
 place squarer Xsquarer $sq_x $sq_y
@@ -126,7 +126,7 @@ set order [lsort -real -decreasing [list $sq_top(en) $sq_top(vbn_sq)]]
 foreach net {en vbn_sq} {
     set x [dict get $reach $net]
     set pin_x [expr {$sq_x + $sq_top($net)}]
-    set track [expr {[lsearch $order $sq_top($net)] ? -5.5 : -5.0}]
+    set track [expr {[lsearch $order $sq_top($net)] ? -5.2 : -4.7}]
     vwire m2 $x $turn($net) $track
     via via1 $x $track
     hwire m1 $x $pin_x $track
@@ -134,10 +134,11 @@ foreach net {en vbn_sq} {
 }
 
 # Squarer supplies up to the straps
-foreach net {vdd vss} {
+foreach net {vdd vss} width {0.4 0.23} {
     set x [expr {$sq_x + $sq_top($net)}]
-    via via1 $x [expr {$sq_top_y - 0.25}]
-    vwire m2 $x [expr {$sq_top_y - 0.25}] $strap($net)
+    vwire m1 $x [expr {$sq_top_y - 0.25}] -5.75 $width
+    via via1 $x -5.75
+    vwire m2 $x -5.75 $strap($net)
     via via2 $x $strap($net)
 }
 

@@ -1,6 +1,7 @@
 """Feedback resistor share of the output noise, benches/noise_share.py."""
 
 import os
+import shutil
 import subprocess
 import sys
 
@@ -25,9 +26,11 @@ def write_raw(path, case, kept=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_share(tmp_path, case, kept=None):
+def run_share(tmp_path, case, kept=None, cells="noise_share_cells.spice"):
     if case:
         write_raw(tmp_path / "noise.raw", case, kept)
+    if cells:
+        shutil.copy(CASES / cells, tmp_path / "cells.spice")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     return subprocess.run([sys.executable, str(SCRIPT)], env=environment,
                           capture_output=True, text=True, timeout=30)
@@ -35,7 +38,8 @@ def run_share(tmp_path, case, kept=None):
 
 def test_share_of_known_vectors(tmp_path):
     # (4 nV)^2 + (2 nV)^2 over (10 nV)^2; the thermal and 1/f parts, the
-    # feedback shunt and the bias resistor must not count
+    # feedback shunt, the bias and test mux resistors, a dummy and an
+    # instance whose name only begins like a feedback resistor's must not count
     result = run_share(tmp_path, "noise_share_known.txt")
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "rf_share_pct = 20"
@@ -46,5 +50,12 @@ def test_share_of_known_vectors(tmp_path):
                                         ("noise_share_known.txt", 6)])
 def test_share_fails_on_bad_input(tmp_path, case, kept):
     result = run_share(tmp_path, case, kept)
+    assert result.returncode != 0
+    assert "rf_share_pct" not in result.stdout
+
+
+@pytest.mark.parametrize("cells", [None, "noise_share_cells_none.spice"])
+def test_share_fails_without_feedback_resistors_in_the_cells(tmp_path, cells):
+    result = run_share(tmp_path, "noise_share_known.txt", cells=cells)
     assert result.returncode != 0
     assert "rf_share_pct" not in result.stdout
