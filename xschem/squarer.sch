@@ -235,34 +235,3 @@ C {devices/lab_pin.sym} 2380 1550 0 0 {name=l147 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2420 1580 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 1550 0 1 {name=l149 sig_type=std_logic lab=vss}
 T {off: compare to vss} 2460 1530 0 0 0.2 0.2 {}
-T {wire estimates} 2400 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 0 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2400 -30 0 1 {name=l150 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 2400 30 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2460 0 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2460 -30 0 1 {name=l152 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 2460 30 0 1 {name=l153 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2520 0 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2520 -30 0 1 {name=l154 sig_type=std_logic lab=compare}
-C {devices/lab_pin.sym} 2520 30 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2580 0 0 0 {name=Cw4 m=1 value=4f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2580 -30 0 1 {name=l156 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 2580 30 0 1 {name=l157 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2640 0 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2640 -30 0 1 {name=l158 sig_type=std_logic lab=vdd_sq}
-C {devices/lab_pin.sym} 2640 30 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2700 0 0 0 {name=Cw6 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2700 -30 0 1 {name=l160 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} 2700 30 0 1 {name=l161 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2760 0 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2760 -30 0 1 {name=l162 sig_type=std_logic lab=pre_p}
-C {devices/lab_pin.sym} 2760 30 0 1 {name=l163 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2820 0 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2820 -30 0 1 {name=l164 sig_type=std_logic lab=mid_p}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l165 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2880 0 0 0 {name=Cw9 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2880 -30 0 1 {name=l166 sig_type=std_logic lab=mid_n}
-C {devices/lab_pin.sym} 2880 30 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2940 0 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2940 -30 0 1 {name=l168 sig_type=std_logic lab=drop}
-C {devices/lab_pin.sym} 2940 30 0 1 {name=l169 sig_type=std_logic lab=vss}

@@ -1,0 +1,423 @@
+# squarer: three pfet pairs, converter and output stage under the decaps
+units microns
+snap internal
+cellname create squarer
+load squarer
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via {type x y} {
+    switch $type {
+        via2 { set cut 0.28; set pads {m2 0.5 m3 0.5} }
+        via3 { set cut 0.32; set pads {m3 0.5 m4 0.5} }
+    }
+    foreach {layer size} $pads {
+        set h [expr {$size / 2.0}]
+        rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    set h [expr {$cut / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# From metal1 up to the given metal
+proc stack {x y top} {
+    via1 $x $y
+    if {$top >= 3} { via via2 $x $y }
+    if {$top >= 4} { via via3 $x $y }
+}
+
+proc device {kind args} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$kind scratch {*}$args
+    select cell scratch
+    set def [instance list celldef]
+    delete
+    return $def
+}
+
+proc place {def name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $def $orient child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+proc pin {name layer index x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+proc column {x y1 y2 {half 0.115}} {
+    rect m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Tap: diffusion, contacts and li over the whole box, metal1 only where asked
+proc tap {kind x1 y1 x2 y2 {metal 1}} {
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    rect ${kind}sc [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] [expr {$x2 - 0.18}] [expr {$y2 - 0.18}]
+    rect li [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    if {$metal} {
+        rect mcon [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] [expr {$x2 - 0.18}] [expr {$y2 - 0.18}]
+        rect m1 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    }
+}
+
+# Channel tracks on metal2: land records each via so the track is drawn once
+# over the span it serves
+proc land {channel net x} {
+    global track reach
+    via1 $x $track($channel,$net)
+    lappend reach($channel,$net) $x
+}
+proc tracks {} {
+    global track reach
+    foreach key [array names reach] {
+        set xs [lsort -real $reach($key)]
+        set y $track($key)
+        rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.16}]
+    }
+}
+
+# Floorplan in y: nfet row, channel 1, pfet row on vdd_sq facing down, the
+# pline strip, tails and pairs facing up, channel 2, resistors
+set y_n_diff 1.9
+set y_n_rail 2.11
+set y_p1_diff 12.9
+set y_p1_rail 12.69
+set y_strip {13.48 13.71}
+set y_p2_diff 14.3
+set y_p2_rail 14.51
+set y_pair_diff 15.32
+set y_res 30.0
+
+set k 0
+foreach net {line_s hold_n vbn_sq mirror compare en_b en pline drop clk hold_p} {
+    set track(1,$net) [expr {4.3 + 0.6 * $k}]
+    incr k
+}
+set k 0
+foreach net {tail pre_n pre_p mid_p mid_n mirror compare gate_p gate_n gate_bias vss vbn_sq line_s} {
+    set track(2,$net) [expr {20.8 + 0.6 * $k}]
+    incr k
+}
+foreach net {tail_a tail_b tail_c} { set track(2,$net) $track(2,tail) }
+
+# Vertical lines on the right of the rows
+set x_vdd_sq 45.0
+set x_vss 45.7
+set x_en 46.4
+set x_vbn 47.1
+set x_mirror 47.8
+set x_compare 48.5
+set x_line 49.2
+
+# A MOS row device. face down: gates above the diffusion, whose top is at
+# ybase; face up: gates below, diffusion bottom at ybase. nets names each
+# source/drain column; rail nets get a via to the row's rail, others run on
+# metal1 to their track in the channel the row faces.
+proc mos {name kind w l nf xc face ybase nets} {
+    global track pad
+    set pitch [expr {$l + 0.29}]
+    set ptype [string match p* $kind]
+    set shift [expr {$ptype ? 0.18 : 0.155}]
+    set gap [expr {$ptype ? 0.32 : 0.275}]
+    if {$face eq "down"} {
+        set def [device $kind w $w l $l nf $nf guard 0 topc 1 botc 0]
+        place $def $name $xc [expr {$ybase - $w / 2.0 + $shift}]
+        set edge [expr {$ybase - $w}]
+        set pad($name) [expr {$ybase + $gap}]
+        set channel 1
+    } else {
+        set def [device $kind w $w l $l nf $nf guard 0 topc 0 botc 1]
+        place $def $name $xc [expr {$ybase + $w / 2.0 - $shift}]
+        set edge [expr {$ybase + $w}]
+        set pad($name) [expr {$ybase - $gap}]
+        set channel [expr {$ybase > 10 ? 2 : 1}]
+    }
+    set k 0
+    foreach net $nets {
+        set x [expr {$xc - $nf * $pitch / 2.0 + $k * $pitch}]
+        if {$net in {vdd_sq vss}} {
+            global y_rail_$name
+            via1 $x [set y_rail_$name]
+        } elseif {$net ne "-"} {
+            column $x $edge $track($channel,$net)
+            land $channel $net $x
+        }
+        incr k
+    }
+}
+
+# Gate pads of fingers first..last joined by a metal1 bar from x1 to x2
+proc gates {name l xc nf first last {x1 ""} {x2 ""}} {
+    global pad
+    set pitch [expr {$l + 0.29}]
+    set half [expr {max($l - 0.04, 0.29) / 2.0}]
+    set left [expr {$xc - $nf * $pitch / 2.0 + ($first + 0.5) * $pitch - $half}]
+    set right [expr {$xc - $nf * $pitch / 2.0 + ($last + 0.5) * $pitch + $half}]
+    if {$x1 ne ""} { set left [expr {min($left, $x1 - 0.115)}] }
+    if {$x2 ne ""} { set right [expr {max($right, $x2 + 0.115)}] }
+    rect m1 $left [expr {$pad($name) - 0.115}] $right [expr {$pad($name) + 0.115}]
+}
+
+# Gate riser in a gap beside the device, down or up to its track
+proc riser {name x channel net} {
+    global pad track
+    column $x $pad($name) $track($channel,$net)
+    land $channel $net $x
+}
+
+# nfet row, gates below, sources on the vss rail
+foreach name {M20 M11 M53 M30 M36 M12 M14 M16} { set y_rail_$name $y_n_rail }
+mos M20 nfet_01v8_lvt 2 1 8 8.76 up $y_n_diff {line_s pline line_s pline line_s pline line_s pline line_s}
+mos M11 nfet_01v8 0.5 1 1 15.945 up $y_n_diff {vss hold_n}
+gates M20 1 8.76 8 0 7 "" 15.945
+gates M11 1 15.945 1 0 0
+riser M20 14.47 1 vbn_sq
+# M53 and M54 share the vss column, gates on one bar
+mos M53 nfet_01v8 2 0.3 2 18.3 up $y_n_diff {mirror vss compare}
+gates M53 0.3 18.3 2 0 1 "" 19.39
+riser M53 19.39 1 mirror
+mos M30 nfet_01v8 2 0.3 1 20.6 up $y_n_diff {vss drop}
+gates M30 0.3 20.6 1 0 0 "" 21.4
+riser M30 21.4 1 compare
+mos M36 nfet_01v8 2 0.15 1 22.4 up $y_n_diff {vss clk}
+mos M12 nfet_01v8 0.42 0.15 1 23.82 up $y_n_diff {hold_n compare}
+gates M36 0.15 22.4 1 0 0 "" 23.82
+riser M36 23.1 1 drop
+mos M14 nfet_01v8 0.42 0.15 1 25.6 up $y_n_diff {vss en_b}
+gates M14 0.15 25.6 1 0 0 "" 26.3
+riser M14 26.3 1 en
+mos M16 nfet_01v8 0.42 0.15 1 27.3 up $y_n_diff {vss compare}
+gates M16 0.15 27.3 1 0 0 "" 28.0
+riser M16 28.0 1 en_b
+
+rect m2 15.14 [expr {$y_n_rail - 0.16}] [expr {$x_vss + 0.16}] [expr {$y_n_rail + 0.16}]
+via1 $x_vss $y_n_rail
+tap p 3.0 0.45 46.0 0.98
+rect m1 3.0 0 46.0 0.89
+
+# pfet row on vdd_sq, gates above
+foreach name {M7 M31 M21 M9 M10 M37 M22 M32 M13} { set y_rail_$name $y_p1_rail }
+set clk_cols {}
+for {set k 0} {$k <= 24} {incr k} { lappend clk_cols [expr {$k % 2 ? "clk" : "vdd_sq"}] }
+mos M7 pfet_01v8_lvt 2 0.5 24 13.08 down $y_p1_diff $clk_cols
+mos M31 pfet_01v8_lvt 2 0.5 4 25.04 down $y_p1_diff {vdd_sq drop vdd_sq drop vdd_sq}
+mos M21 pfet_01v8_lvt 2 0.5 3 28.705 down $y_p1_diff {vdd_sq pline vdd_sq pline}
+mos M9 pfet_01v8_lvt 0.5 0.5 1 31.185 down $y_p1_diff {vdd_sq hold_p}
+mos M10 pfet_01v8 0.42 0.15 1 33.62 down $y_p1_diff {hold_p compare}
+mos M37 pfet_01v8 2 0.15 1 34.96 down $y_p1_diff {vdd_sq clk}
+mos M22 pfet_01v8 0.42 0.15 1 36.72 down $y_p1_diff {vdd_sq pline}
+mos M32 pfet_01v8 0.42 0.15 1 38.06 down $y_p1_diff {vdd_sq drop}
+mos M13 pfet_01v8 0.42 0.15 1 39.4 down $y_p1_diff {vdd_sq en_b}
+
+# pline bar over M7 to M9, widened up into the strip that feeds the tails
+rect m1 3.765 [expr {$pad(M7) - 0.115}] 32.315 [lindex $y_strip 1]
+rect m1 3.6 [lindex $y_strip 0] 38.76 [lindex $y_strip 1]
+riser M9 32.2 1 pline
+gates M10 0.15 33.62 1 0 0 "" 35.63
+gates M37 0.15 34.96 1 0 0
+riser M10 35.63 1 drop
+gates M22 0.15 36.72 1 0 0
+gates M32 0.15 38.06 1 0 0
+gates M13 0.15 39.4 1 0 0 36.5 40.07
+riser M13 40.07 1 en
+
+rect nwell 2.1 10.55 41.35 13.45
+tap n 2.3 11.0 2.83 12.8
+tap n 40.6 11.0 41.13 12.8
+rect m2 2.4 [expr {$y_p1_rail - 0.16}] [expr {$x_vdd_sq + 0.16}] [expr {$y_p1_rail + 0.16}]
+via1 2.565 $y_p1_rail
+via1 40.865 $y_p1_rail
+via1 $x_vdd_sq $y_p1_rail
+
+# Tails on vdd_sq, gates below on the pline strip
+foreach name {M0 M40 M50} { set y_rail_$name $y_p2_rail }
+set tail_cols(M0) tail_a
+set tail_cols(M40) tail_b
+set tail_cols(M50) tail_c
+foreach {name xc} {M0 6.6 M40 22.0 M50 35.6} {
+    set nets {}
+    for {set k 0} {$k <= 8} {incr k} { lappend nets [expr {$k % 2 ? $tail_cols($name) : "vdd_sq"}] }
+    mos $name pfet_01v8_lvt 2 0.5 8 $xc up $y_p2_diff $nets
+    rect m1 [expr {$xc - 2.995}] [lindex $y_strip 1] [expr {$xc + 2.995}] [expr {$pad($name) + 0.115}]
+    gates $name 0.5 $xc 8 0 7
+    rect nwell [expr {$xc - 3.485}] 13.3 [expr {$xc + 3.485}] 16.62
+}
+rect m2 3.28 [expr {$y_p2_rail - 0.16}] [expr {$x_vdd_sq + 0.16}] [expr {$y_p2_rail + 0.16}]
+via1 $x_vdd_sq $y_p2_rail
+
+# Input pair: dummy A B B A dummy in one well on tail_a, A = M1 (gate_p,
+# drain pre_n). The dummies are shorted to pre_n, gate included.
+mos M1 pfet_01v8_lvt 2 0.35 6 14.3 up $y_pair_diff {pre_n pre_n tail_a pre_p tail_a pre_n pre_n}
+set yp $pad(M1)
+foreach {xpad xcol} {12.7 12.38 15.9 16.22} {
+    rect m1 [expr {min($xpad - 0.155, $xcol - 0.115)}] [expr {$yp - 0.115}] [expr {max($xpad + 0.155, $xcol + 0.115)}] [expr {$yp + 0.115}]
+    column $xcol [expr {$yp - 0.115}] $y_pair_diff
+}
+# gate_p: A pads up to a metal2 bar that leaves on the left
+via1 13.34 $yp
+via1 15.26 $yp
+rect m2 11.72 [expr {$yp - 0.16}] 15.42 [expr {$yp + 0.16}]
+via1 11.88 $yp
+column 11.88 $yp $track(2,gate_p)
+land 2 gate_p 11.88
+# gate_n: B pads joined on metal1, then under the A pad on li to the right
+rect m1 13.825 [expr {$yp - 0.115}] 14.775 [expr {$yp + 0.115}]
+rect li 13.805 14.0 14.155 [expr {$yp + 0.085}]
+rect li 13.805 14.0 16.89 14.17
+rect mcon 16.635 14.0 16.805 14.17
+column 16.72 13.97 $track(2,gate_n)
+rect m1 16.605 13.97 16.835 14.2
+land 2 gate_n 16.72
+rect nwell 11.4 14.82 17.2 18.5
+tap n 11.7 17.72 16.9 18.25 0
+foreach x {13.66 14.94} { rect mcon [expr {$x - 0.085}] 17.9 [expr {$x + 0.085}] 18.07 }
+
+# Second and third pairs, one shared tail column each, gates on risers
+foreach {name w xc tail left right drain_left drain_right well_top tap_y} {
+    M41 4 28.8 tail_b pre_n pre_p mid_p mid_n 20.5 19.72
+    M51 2 42.4 tail_c mid_p mid_n mirror compare 18.5 17.72
+} {
+    mos $name pfet_01v8_lvt $w 0.35 2 $xc up $y_pair_diff [list $drain_left $tail $drain_right]
+    gates $name 0.35 $xc 2 0 0 [expr {$xc - 1.14}]
+    gates $name 0.35 $xc 2 1 1 "" [expr {$xc + 1.14}]
+    riser $name [expr {$xc - 1.14}] 2 $left
+    riser $name [expr {$xc + 1.14}] 2 $right
+    rect nwell [expr {$xc - 2.0}] 14.82 [expr {$xc + 2.0}] $well_top
+    tap n [expr {$xc - 1.6}] $tap_y [expr {$xc + 1.6}] [expr {$tap_y + 0.53}] 0
+    rect mcon [expr {$xc - 0.085}] [expr {$tap_y + 0.18}] [expr {$xc + 0.085}] [expr {$tap_y + 0.35}]
+}
+
+# Resistors: bodies from y_res up, both ends of every resistor at the
+# bottom. Long ones are series segments joined on metal1; a single segment
+# brings its top end down on a metal1 strip beside the body.
+proc resistor {name l n x0 first last} {
+    global y_res
+    set def [device res_high_po_0p35 l $l nx $n guard 0]
+    place $def $name [expr {$x0 + 0.83 * ($n - 1) / 2.0}] [expr {$y_res + $l / 2.0 + 2.08}]
+    set top [expr {$y_res + $l + 4.13}]
+    set bottom [expr {$y_res + 0.03}]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set xa [expr {$x0 + 0.83 * $i - 0.125}]
+        set xb [expr {$x0 + 0.83 * ($i + 1) + 0.125}]
+        if {$i % 2 == 0} {
+            rect m1 $xa [expr {$top - 0.3}] $xb $top
+        } else {
+            rect m1 $xa $bottom $xb [expr {$bottom + 0.3}]
+        }
+    }
+    end_column $x0 $first
+    end_column [expr {$x0 + 0.83 * ($n - 1)}] $last
+}
+proc single {name l x side first last} {
+    global y_res
+    set def [device res_high_po_0p35 l $l nx 1 guard 0]
+    place $def $name $x [expr {$y_res + $l / 2.0 + 2.08}]
+    set top [expr {$y_res + $l + 4.13}]
+    set strip [expr {$x + 0.6 * $side}]
+    rect m1 [expr {$x - 0.125}] [expr {$top - 0.3}] [expr {$strip + 0.125 * $side}] $top
+    end_column $x $first
+    end_column $strip $last $top
+}
+proc end_column {x net {from ""}} {
+    global track y_res
+    if {$from eq ""} { set from [expr {$y_res + 0.33}] }
+    column $x $track(2,$net) $from 0.125
+    land 2 $net $x
+}
+
+resistor R1 22.5 8 3.5 gate_p gate_bias
+resistor R2 22.5 8 11.9 gate_bias gate_n
+single RA1 8 19.6 -1 pre_n vss
+single RA2 8 20.6 1 pre_p vss
+single RB1 10 22.8 -1 mid_p vss
+single RB2 10 23.8 1 mid_n vss
+single RC1 20 26.0 1 compare mirror
+single RS 6 31.0 1 line_s vss
+resistor R4 24 10 33.3 gate_bias vss
+resistor R3 20 6 52.0 gate_bias vbn_sq
+
+# Decaps and coupling capacitors. C3 is three units whose vss plates are
+# joined on metal3 and whose vdd_sq tops meet on metal4; C4 sits beside the
+# coupling pair, its vdd_sq strip tied to the top of the unit next to it.
+set unit [device cap_mim_m3_1 w 30 l 30]
+place $unit C3a 18.43 15.7 h
+place $unit C3b 51.49 15.7
+place $unit C3c 51.49 47.3
+rect m3 34.3 0.5 35.6 30.9
+rect m3 35.56 30.8 67.42 32.2
+rect m4 33.9 10.0 36.0 20.0
+rect m4 40.0 30.4 60.0 32.6
+place [device cap_mim_m3_1 w 20 l 20] C4 23.43 42.3
+rect m4 33.86 40.0 36.0 45.0
+set coupling [device cap_mim_m3_1 w 7 l 7]
+place $coupling C1 6.93 48.0
+place $coupling C2 6.93 40.0 v
+
+# Inputs to the top plates, bottom plates down to the gate tracks
+foreach {net y} {inp 45.5 inn 42.5} {
+    stack 1.0 $y 4
+    rect m4 0.75 [expr {$y - 0.25}] 3.2 [expr {$y + 0.25}]
+    rect m2 0 [expr {$y - 0.16}] 1.0 [expr {$y + 0.16}]
+}
+stack 10.3 45.0 3
+column 10.3 $track(2,gate_p) 45.0
+land 2 gate_p 10.3
+via via2 10.3 42.5
+rect m2 10.3 42.34 11.26 42.66
+via1 11.1 42.5
+column 11.1 $track(2,gate_n) 42.5
+land 2 gate_n 11.1
+
+# pline from the top of C4 down to the strip
+stack 18.4 57.25 4
+rect m4 18.15 51.8 18.65 57.5
+column 18.4 [lindex $y_strip 0] 57.25
+
+# vdd through R5 to vdd_sq, which reaches the decap tops and the rails
+set r5 [device res_high_po_5p73 l 2.2 guard 0]
+place $r5 R5 42.5 67.5
+rect m1 42.3 70.0 42.7 72.0
+rect m1 40.75 63.0 41.25 65.0
+stack 41.0 63.25 4
+rect m4 40.75 61.5 41.25 63.5
+column $x_vdd_sq $y_p1_rail 65.0
+
+# Lines from the top edge and between the channels
+column $x_vss 0.54 72.0
+stack $x_vss 31.5 3
+land 2 vss $x_vss
+column $x_en $track(1,en) 72.0
+land 1 en $x_en
+column $x_vbn $track(1,vbn_sq) 72.0
+land 1 vbn_sq $x_vbn
+land 2 vbn_sq $x_vbn
+foreach {x net} [list $x_mirror mirror $x_compare compare $x_line line_s] {
+    column $x $track(1,$net) $track(2,$net)
+    land 1 $net $x
+    land 2 $net $x
+}
+lappend reach(1,clk) 69.84
+tracks
+
+pin vdd m1 1 42.3 71.6 42.7 72.0
+pin vss m1 2 [expr {$x_vss - 0.115}] 71.6 [expr {$x_vss + 0.115}] 72.0
+pin inp m2 3 0 45.34 0.6 45.66
+pin inn m2 4 0 42.34 0.6 42.66
+pin vbn_sq m1 5 [expr {$x_vbn - 0.115}] 71.6 [expr {$x_vbn + 0.115}] 72.0
+pin en m1 6 [expr {$x_en - 0.115}] 71.6 [expr {$x_en + 0.115}] 72.0
+pin clk m2 7 69.6 [expr {$track(1,clk) - 0.16}] 70.0 [expr {$track(1,clk) + 0.16}]
+
+gds write squarer
+quit -noprompt
