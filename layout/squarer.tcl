@@ -252,7 +252,13 @@ foreach {name xc} {M0 6.6 M40 22.0 M50 35.6} {
     mos $name pfet_01v8_lvt 2 0.5 8 $xc up $y_p2_diff $nets
     rect m1 [expr {$xc - 2.995}] [lindex $y_strip 1] [expr {$xc + 2.995}] [expr {$pad($name) + 0.115}]
     gates $name 0.5 $xc 8 0 7
-    rect nwell [expr {$xc - 3.485}] 13.3 [expr {$xc + 3.485}] 16.62
+    rect nwell [expr {$xc - 3.485}] 13.3 [expr {$xc + 3.485}] 17.45
+    tap n [expr {$xc - 3.3}] 16.7 [expr {$xc + 3.3}] 17.23 0
+    for {set k 0} {$k <= 8} {incr k 2} {
+        set x [expr {$xc - 3.16 + 0.79 * $k}]
+        column $x $y_p2_diff 17.11
+        rect mcon [expr {$x - 0.085}] 16.88 [expr {$x + 0.085}] 17.05
+    }
 }
 rect m2 3.28 [expr {$y_p2_rail - 0.16}] [expr {$x_vdd_sq + 0.16}] [expr {$y_p2_rail + 0.16}]
 via1 $x_vdd_sq $y_p2_rail
@@ -278,7 +284,7 @@ rect li 13.805 14.0 14.155 [expr {$yp + 0.085}]
 rect li 13.805 14.0 16.89 14.17
 rect mcon 16.635 14.0 16.805 14.17
 column 16.72 13.97 $track(2,gate_n)
-rect m1 16.605 13.97 16.835 14.2
+rect m1 16.575 13.94 16.865 14.23
 land 2 gate_n 16.72
 rect nwell 11.4 14.82 17.2 18.5
 tap n 11.7 17.72 16.9 18.25 0
@@ -362,8 +368,8 @@ rect m4 40.0 30.4 60.0 32.6
 place [device cap_mim_m3_1 w 20 l 20] C4 23.43 42.3
 rect m4 33.86 40.0 36.0 45.0
 set coupling [device cap_mim_m3_1 w 7 l 7]
-place $coupling C1 6.93 48.0
-place $coupling C2 6.93 40.0 v
+place $coupling C1 6.93 48.35
+place $coupling C2 6.93 39.65 v
 
 # Inputs to the top plates, bottom plates down to the gate tracks
 foreach {net y} {inp 45.5 inn 42.5} {
@@ -371,8 +377,8 @@ foreach {net y} {inp 45.5 inn 42.5} {
     rect m4 0.75 [expr {$y - 0.25}] 3.2 [expr {$y + 0.25}]
     rect m2 0 [expr {$y - 0.16}] 1.0 [expr {$y + 0.16}]
 }
-stack 10.3 45.0 3
-column 10.3 $track(2,gate_p) 45.0
+stack 10.3 45.2 3
+column 10.3 $track(2,gate_p) 45.2
 land 2 gate_p 10.3
 via via2 10.3 42.5
 rect m2 10.3 42.34 11.26 42.66
@@ -389,9 +395,9 @@ column 18.4 [lindex $y_strip 0] 57.25
 set r5 [device res_high_po_5p73 l 2.2 guard 0]
 place $r5 R5 42.5 67.5
 rect m1 42.3 70.0 42.7 72.0
-rect m1 40.75 63.0 41.25 65.0
-stack 41.0 63.25 4
-rect m4 40.75 61.5 41.25 63.5
+rect m1 40.75 63.75 41.25 65.0
+stack 41.0 64.0 4
+rect m4 40.75 61.5 41.25 64.25
 column $x_vdd_sq $y_p1_rail 65.0
 
 # Lines from the top edge and between the channels
