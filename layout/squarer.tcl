@@ -61,14 +61,21 @@ proc column {x y1 y2 {half 0.115}} {
     rect m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Tap: diffusion, contacts and li over the whole box, metal1 only where asked
+# Tap: diffusion, contacts and li over the whole box, metal1 only where asked.
+# Contacts stop further from the ends than from the sides, so that li and
+# metal1 cover them by 0.13 um at the ends.
 proc tap {kind x1 y1 x2 y2 {metal 1}} {
+    set long [expr {$x2 - $x1 > $y2 - $y1}]
+    set cx [expr {$long ? 0.25 : 0.18}]
+    set cy [expr {$long ? 0.18 : 0.25}]
+    set mx [expr {$long ? 0.12 : 0.15}]
+    set my [expr {$long ? 0.15 : 0.12}]
     rect ${kind}sd $x1 $y1 $x2 $y2
-    rect ${kind}sc [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] [expr {$x2 - 0.18}] [expr {$y2 - 0.18}]
-    rect li [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect ${kind}sc [expr {$x1 + $cx}] [expr {$y1 + $cy}] [expr {$x2 - $cx}] [expr {$y2 - $cy}]
+    rect li [expr {$x1 + $mx}] [expr {$y1 + $my}] [expr {$x2 - $mx}] [expr {$y2 - $my}]
     if {$metal} {
-        rect mcon [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] [expr {$x2 - 0.18}] [expr {$y2 - 0.18}]
-        rect m1 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+        rect mcon [expr {$x1 + $cx}] [expr {$y1 + $cy}] [expr {$x2 - $cx}] [expr {$y2 - $cy}]
+        rect m1 [expr {$x1 + $mx}] [expr {$y1 + $my}] [expr {$x2 - $mx}] [expr {$y2 - $my}]
     }
 }
 
@@ -101,7 +108,7 @@ set y_pair_diff 15.32
 set y_res 30.0
 
 set k 0
-foreach net {line_s hold_n vbn_sq mirror compare en_b en pline drop clk hold_p} {
+foreach net {line_s hold_n vbn_sq mirror compare pline en_b drop en clk hold_p} {
     set track(1,$net) [expr {4.3 + 0.6 * $k}]
     incr k
 }
@@ -113,13 +120,13 @@ foreach net {tail pre_n pre_p mid_p mid_n mirror compare gate_p gate_n gate_bias
 foreach net {tail_a tail_b tail_c} { set track(2,$net) $track(2,tail) }
 
 # Vertical lines on the right of the rows
-set x_vdd_sq 45.0
-set x_vss 45.7
-set x_en 46.4
-set x_vbn 47.1
-set x_mirror 47.8
-set x_compare 48.5
-set x_line 49.2
+set x_vdd_sq 47.2
+set x_vss 47.9
+set x_en 48.6
+set x_vbn 49.3
+set x_mirror 50.0
+set x_compare 51.4
+set x_line 50.7
 
 # A MOS row device. face down: gates above the diffusion, whose top is at
 # ybase; face up: gates below, diffusion bottom at ybase. nets names each
@@ -177,54 +184,57 @@ proc riser {name x channel net} {
     land $channel $net $x
 }
 
-# nfet row, gates below, sources on the vss rail
+# nfet row, gates below, sources on the vss rail. The converter and output
+# devices sit at the right end, under the third pair, to keep compare and
+# mirror short.
 foreach name {M20 M11 M53 M30 M36 M12 M14 M16} { set y_rail_$name $y_n_rail }
 mos M20 nfet_01v8_lvt 2 1 8 8.76 up $y_n_diff {line_s pline line_s pline line_s pline line_s pline line_s}
-mos M11 nfet_01v8 0.5 1 1 15.945 up $y_n_diff {vss hold_n}
-gates M20 1 8.76 8 0 7 "" 15.945
-gates M11 1 15.945 1 0 0
+gates M20 1 8.76 8 0 7 "" 14.47
 riser M20 14.47 1 vbn_sq
+mos M11 nfet_01v8 0.5 1 1 33.9 up $y_n_diff {vss hold_n}
+gates M11 1 33.9 1 0 0 "" 35.1
+riser M11 35.1 1 vbn_sq
 # M53 and M54 share the vss column, gates on one bar
-mos M53 nfet_01v8 2 0.3 2 18.3 up $y_n_diff {mirror vss compare}
-gates M53 0.3 18.3 2 0 1 "" 19.39
-riser M53 19.39 1 mirror
-mos M30 nfet_01v8 2 0.3 1 20.6 up $y_n_diff {vss drop}
-gates M30 0.3 20.6 1 0 0 "" 21.4
-riser M30 21.4 1 compare
-mos M36 nfet_01v8 2 0.15 1 22.4 up $y_n_diff {vss clk}
-mos M12 nfet_01v8 0.42 0.15 1 23.82 up $y_n_diff {hold_n compare}
-gates M36 0.15 22.4 1 0 0 "" 23.82
-riser M36 23.1 1 drop
-mos M14 nfet_01v8 0.42 0.15 1 25.6 up $y_n_diff {vss en_b}
-gates M14 0.15 25.6 1 0 0 "" 26.3
-riser M14 26.3 1 en
-mos M16 nfet_01v8 0.42 0.15 1 27.3 up $y_n_diff {vss compare}
-gates M16 0.15 27.3 1 0 0 "" 28.0
-riser M16 28.0 1 en_b
+mos M53 nfet_01v8 2 0.3 2 36.6 up $y_n_diff {mirror vss compare}
+gates M53 0.3 36.6 2 0 1 "" 37.69
+riser M53 37.69 1 mirror
+mos M30 nfet_01v8 2 0.3 1 38.9 up $y_n_diff {vss drop}
+gates M30 0.3 38.9 1 0 0 "" 39.7
+riser M30 39.7 1 compare
+mos M36 nfet_01v8 2 0.15 1 40.7 up $y_n_diff {vss clk}
+mos M12 nfet_01v8 0.42 0.15 1 42.12 up $y_n_diff {hold_n compare}
+gates M36 0.15 40.7 1 0 0 "" 42.12
+riser M36 41.4 1 drop
+mos M14 nfet_01v8 0.42 0.15 1 43.9 up $y_n_diff {vss en_b}
+gates M14 0.15 43.9 1 0 0 "" 44.6
+riser M14 44.6 1 en
+mos M16 nfet_01v8 0.42 0.15 1 45.6 up $y_n_diff {vss compare}
+gates M16 0.15 45.6 1 0 0 "" 46.3
+riser M16 46.3 1 en_b
 
-rect m2 15.14 [expr {$y_n_rail - 0.16}] [expr {$x_vss + 0.16}] [expr {$y_n_rail + 0.16}]
+rect m2 33.09 [expr {$y_n_rail - 0.16}] [expr {$x_vss + 0.16}] [expr {$y_n_rail + 0.16}]
 via1 $x_vss $y_n_rail
-tap p 3.0 0.45 46.0 0.98
-rect m1 3.0 0 46.0 0.89
+tap p 3.0 0.45 48.2 0.98
+rect m1 3.0 0 48.2 0.89
 
 # pfet row on vdd_sq, gates above
 foreach name {M7 M31 M21 M9 M10 M37 M22 M32 M13} { set y_rail_$name $y_p1_rail }
 set clk_cols {}
 for {set k 0} {$k <= 24} {incr k} { lappend clk_cols [expr {$k % 2 ? "clk" : "vdd_sq"}] }
 mos M7 pfet_01v8_lvt 2 0.5 24 13.08 down $y_p1_diff $clk_cols
-mos M31 pfet_01v8_lvt 2 0.5 4 25.04 down $y_p1_diff {vdd_sq drop vdd_sq drop vdd_sq}
-mos M21 pfet_01v8_lvt 2 0.5 3 28.705 down $y_p1_diff {vdd_sq pline vdd_sq pline}
-mos M9 pfet_01v8_lvt 0.5 0.5 1 31.185 down $y_p1_diff {vdd_sq hold_p}
+mos M21 pfet_01v8_lvt 2 0.5 3 24.645 down $y_p1_diff {vdd_sq pline vdd_sq pline}
+mos M9 pfet_01v8_lvt 0.5 0.5 1 27.125 down $y_p1_diff {vdd_sq hold_p}
+mos M31 pfet_01v8_lvt 2 0.5 4 30.0 down $y_p1_diff {vdd_sq drop vdd_sq drop vdd_sq}
 mos M10 pfet_01v8 0.42 0.15 1 33.62 down $y_p1_diff {hold_p compare}
 mos M37 pfet_01v8 2 0.15 1 34.96 down $y_p1_diff {vdd_sq clk}
 mos M22 pfet_01v8 0.42 0.15 1 36.72 down $y_p1_diff {vdd_sq pline}
 mos M32 pfet_01v8 0.42 0.15 1 38.06 down $y_p1_diff {vdd_sq drop}
 mos M13 pfet_01v8 0.42 0.15 1 39.4 down $y_p1_diff {vdd_sq en_b}
 
-# pline bar over M7 to M9, widened up into the strip that feeds the tails
+# pline bar over M7 to M31, widened up into the strip that feeds the tails
 rect m1 3.765 [expr {$pad(M7) - 0.115}] 32.315 [lindex $y_strip 1]
-rect m1 3.6 [lindex $y_strip 0] 38.76 [lindex $y_strip 1]
-riser M9 32.2 1 pline
+rect m1 3.6 [lindex $y_strip 0] 40.96 [lindex $y_strip 1]
+riser M31 32.2 1 pline
 gates M10 0.15 33.62 1 0 0 "" 35.63
 gates M37 0.15 34.96 1 0 0
 riser M10 35.63 1 drop
@@ -246,7 +256,7 @@ foreach name {M0 M40 M50} { set y_rail_$name $y_p2_rail }
 set tail_cols(M0) tail_a
 set tail_cols(M40) tail_b
 set tail_cols(M50) tail_c
-foreach {name xc} {M0 6.6 M40 22.0 M50 35.6} {
+foreach {name xc} {M0 6.6 M40 24.2 M50 37.8} {
     set nets {}
     for {set k 0} {$k <= 8} {incr k} { lappend nets [expr {$k % 2 ? $tail_cols($name) : "vdd_sq"}] }
     mos $name pfet_01v8_lvt 2 0.5 8 $xc up $y_p2_diff $nets
@@ -263,37 +273,45 @@ foreach {name xc} {M0 6.6 M40 22.0 M50 35.6} {
 rect m2 3.28 [expr {$y_p2_rail - 0.16}] [expr {$x_vdd_sq + 0.16}] [expr {$y_p2_rail + 0.16}]
 via1 $x_vdd_sq $y_p2_rail
 
-# Input pair: dummy A B B A dummy in one well on tail_a, A = M1 (gate_p,
-# drain pre_n). The dummies are shorted to pre_n, gate included.
-mos M1 pfet_01v8_lvt 2 0.35 6 14.3 up $y_pair_diff {pre_n pre_n tail_a pre_p tail_a pre_n pre_n}
-set yp $pad(M1)
-foreach {xpad xcol} {12.7 12.38 15.9 16.22} {
-    rect m1 [expr {min($xpad - 0.155, $xcol - 0.115)}] [expr {$yp - 0.115}] [expr {max($xpad + 0.155, $xcol + 0.115)}] [expr {$yp + 0.115}]
-    column $xcol [expr {$yp - 0.115}] $y_pair_diff
+# Input pair: ABBA over two mirrored islands, each with a dummy finger at
+# both ends, so that pre_n and pre_p see the same columns and dummies. A is
+# M1 (gate_p, drain pre_n); each dummy is shorted to the drain beside it.
+set yp [expr {$y_pair_diff - 0.32}]
+foreach {name xc order} {pair_left 13.78 {pre_n pre_p} pair_right 16.98 {pre_p pre_n}} {
+    lassign $order left right
+    mos $name pfet_01v8_lvt 2 0.35 4 $xc up $y_pair_diff [list $left $left tail_a $right $right]
+    foreach side {-1 1} {
+        set xpad [expr {$xc + 0.96 * $side}]
+        set xcol [expr {$xc + 1.28 * $side}]
+        rect m1 [expr {min($xpad - 0.155, $xcol - 0.115)}] [expr {$yp - 0.115}] [expr {max($xpad + 0.155, $xcol + 0.115)}] [expr {$yp + 0.115}]
+        column $xcol [expr {$yp - 0.115}] $y_pair_diff
+    }
 }
 # gate_p: A pads up to a metal2 bar that leaves on the left
-via1 13.34 $yp
-via1 15.26 $yp
-rect m2 11.72 [expr {$yp - 0.16}] 15.42 [expr {$yp + 0.16}]
-via1 11.88 $yp
-column 11.88 $yp $track(2,gate_p)
-land 2 gate_p 11.88
-# gate_n: B pads joined on metal1, then under the A pad on li to the right
-rect m1 13.825 [expr {$yp - 0.115}] 14.775 [expr {$yp + 0.115}]
-rect li 13.805 14.0 14.155 [expr {$yp + 0.085}]
-rect li 13.805 14.0 16.89 14.17
-rect mcon 16.635 14.0 16.805 14.17
-column 16.72 13.97 $track(2,gate_n)
-rect m1 16.575 13.94 16.865 14.23
-land 2 gate_n 16.72
-rect nwell 11.4 14.82 17.2 18.5
-tap n 11.7 17.72 16.9 18.25 0
-foreach x {13.66 14.94} { rect mcon [expr {$x - 0.085}] 17.9 [expr {$x + 0.085}] 18.07 }
+via1 13.46 $yp
+via1 17.30 $yp
+rect m2 11.84 [expr {$yp - 0.16}] 17.46 [expr {$yp + 0.16}]
+via1 12.0 $yp
+column 12.0 $yp $track(2,gate_p)
+land 2 gate_p 12.0
+# gate_n: B pads down on li to a bar under the row that leaves on the right
+foreach x {14.10 16.66} {
+    rect li [expr {$x - 0.175}] 14.0 [expr {$x + 0.175}] [expr {$yp + 0.085}]
+    rect m1 [expr {$x - 0.155}] 14.6 [expr {$x + 0.155}] [expr {$yp + 0.115}]
+}
+rect li 13.925 14.0 18.93 14.17
+rect mcon 18.675 14.0 18.845 14.17
+column 18.76 13.97 $track(2,gate_n)
+rect m1 18.615 13.94 18.905 14.23
+land 2 gate_n 18.76
+rect nwell 11.4 14.82 19.36 18.5
+tap n 11.7 17.72 19.06 18.25 0
+foreach x {13.78 16.98} { rect mcon [expr {$x - 0.085}] 17.9 [expr {$x + 0.085}] 18.07 }
 
 # Second and third pairs, one shared tail column each, gates on risers
 foreach {name w xc tail left right drain_left drain_right well_top tap_y} {
-    M41 4 28.8 tail_b pre_n pre_p mid_p mid_n 20.5 19.72
-    M51 2 42.4 tail_c mid_p mid_n mirror compare 18.5 17.72
+    M41 4 31.0 tail_b pre_n pre_p mid_p mid_n 20.5 19.72
+    M51 2 44.6 tail_c mid_p mid_n mirror compare 18.5 17.72
 } {
     mos $name pfet_01v8_lvt $w 0.35 2 $xc up $y_pair_diff [list $drain_left $tail $drain_right]
     gates $name 0.35 $xc 2 0 0 [expr {$xc - 1.14}]
@@ -345,13 +363,13 @@ proc end_column {x net {from ""}} {
 
 resistor R1 22.5 8 3.5 gate_p gate_bias
 resistor R2 22.5 8 11.9 gate_bias gate_n
-single RA1 8 19.6 -1 pre_n vss
-single RA2 8 20.6 1 pre_p vss
-single RB1 10 22.8 -1 mid_p vss
-single RB2 10 23.8 1 mid_n vss
-single RC1 20 26.0 1 compare mirror
-single RS 6 31.0 1 line_s vss
-resistor R4 24 10 33.3 gate_bias vss
+single RA1 8 21.8 -1 pre_n vss
+single RA2 8 22.8 1 pre_p vss
+single RB1 10 25.0 -1 mid_p vss
+single RB2 10 26.0 1 mid_n vss
+single RC1 20 45.24 -1 compare mirror
+single RS 6 33.2 1 line_s vss
+resistor R4 24 10 35.5 gate_bias vss
 resistor R3 20 6 52.0 gate_bias vbn_sq
 
 # Decaps and coupling capacitors. C3 is three units whose vss plates are
@@ -387,26 +405,32 @@ column 11.1 $track(2,gate_n) 42.5
 land 2 gate_n 11.1
 
 # pline from the top of C4 down to the strip
-stack 18.4 57.25 4
-rect m4 18.15 51.8 18.65 57.5
-column 18.4 [lindex $y_strip 0] 57.25
+stack 20.0 57.25 4
+rect m4 19.75 51.8 20.25 57.5
+column 20.0 [lindex $y_strip 0] 57.25
 
-# vdd through R5 to vdd_sq, which reaches the decap tops and the rails
+# vdd through R5, under the top-right unit, to vdd_sq. The spine takes
+# vdd_sq to the rails and, through the bottom plate of C4, to the decap tops.
+set top 62.5
+set right 67.42
 set r5 [device res_high_po_5p73 l 2.2 guard 0]
-place $r5 R5 42.5 67.5
-rect m1 42.3 70.0 42.7 72.0
-rect m1 40.75 63.75 41.25 65.0
-stack 41.0 64.0 4
-rect m4 40.75 61.5 41.25 64.25
-column $x_vdd_sq $y_p1_rail 65.0
+place $r5 R5 62.0 58.0
+rect m1 61.8 60.0 62.2 $top
+via1 60.0 55.5
+rect m2 [expr {$x_vdd_sq - 0.16}] 55.34 60.16 55.66
+via1 $x_vdd_sq 55.5
+column $x_vdd_sq $y_p1_rail 55.5
+via1 $x_vdd_sq 52.0
+rect m2 33.25 51.84 [expr {$x_vdd_sq + 0.16}] 52.16
+via via2 33.5 52.0
 
 # Lines from the top edge and between the channels
-column $x_vss 0.54 72.0
+column $x_vss 0.54 $top
 stack $x_vss 31.5 3
 land 2 vss $x_vss
-column $x_en $track(1,en) 72.0
+column $x_en $track(1,en) $top
 land 1 en $x_en
-column $x_vbn $track(1,vbn_sq) 72.0
+column $x_vbn $track(1,vbn_sq) $top
 land 1 vbn_sq $x_vbn
 land 2 vbn_sq $x_vbn
 foreach {x net} [list $x_mirror mirror $x_compare compare $x_line line_s] {
@@ -414,16 +438,17 @@ foreach {x net} [list $x_mirror mirror $x_compare compare $x_line line_s] {
     land 1 $net $x
     land 2 $net $x
 }
-lappend reach(1,clk) 69.84
+lappend reach(1,clk) [expr {$right - 0.16}]
 tracks
 
-pin vdd m1 1 42.3 71.6 42.7 72.0
-pin vss m1 2 [expr {$x_vss - 0.115}] 71.6 [expr {$x_vss + 0.115}] 72.0
+set edge [expr {$top - 0.4}]
+pin vdd m1 1 61.8 $edge 62.2 $top
+pin vss m1 2 [expr {$x_vss - 0.115}] $edge [expr {$x_vss + 0.115}] $top
 pin inp m2 3 0 45.34 0.6 45.66
 pin inn m2 4 0 42.34 0.6 42.66
-pin vbn_sq m1 5 [expr {$x_vbn - 0.115}] 71.6 [expr {$x_vbn + 0.115}] 72.0
-pin en m1 6 [expr {$x_en - 0.115}] 71.6 [expr {$x_en + 0.115}] 72.0
-pin clk m2 7 69.6 [expr {$track(1,clk) - 0.16}] 70.0 [expr {$track(1,clk) + 0.16}]
+pin vbn_sq m1 5 [expr {$x_vbn - 0.115}] $edge [expr {$x_vbn + 0.115}] $top
+pin en m1 6 [expr {$x_en - 0.115}] $edge [expr {$x_en + 0.115}] $top
+pin clk m2 7 [expr {$right - 0.4}] [expr {$track(1,clk) - 0.16}] $right [expr {$track(1,clk) + 0.16}]
 
 gds write squarer
 quit -noprompt
