@@ -107,6 +107,10 @@ set y_p2_rail 14.51
 set y_pair_diff 15.32
 set y_res 30.0
 
+# Channel tracks from the bottom. Where an nfet column and a pfet column
+# share an x, the nfet's track must be the lower one. drop lies between the
+# static en_b and en, since clk or pline beside it slows its rise and moves
+# the duty.
 set k 0
 foreach net {line_s hold_n vbn_sq mirror compare pline en_b drop en clk hold_p} {
     set track(1,$net) [expr {4.3 + 0.6 * $k}]
