@@ -13,7 +13,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlist rtl layout check unit signoff clean loopgain psrr osc testmode bounce crossings sweeps plots flow logic
+.PHONY: all netlist rtl layout extraction check unit signoff clean loopgain psrr osc testmode bounce crossings sweeps plots flow logic
 
 all: netlist rtl layout
 
@@ -52,26 +52,26 @@ build/devglass_count.vvp: rtl/devglass_count_cosim.sv rtl/devglass_count.sv
 	yosys -q -p "read_slang rtl/devglass_count.sv; synth -top devglass_count; check -assert" > build/devglass_count.yosys.log
 
 # Benches by name, one corner at a time
-osc loopgain psrr bounce: netlist rtl layout
+osc loopgain psrr bounce: netlist rtl layout extraction
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT)
 
 # The 16-cycle window on transistors, then the 1024-cycle window on the model
-testmode: netlist rtl layout
+testmode: netlist rtl layout extraction
 	signoff sim $(CONFIG) testmode --corner $(CORNER) $(AT)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The model's parameters at tt, committed for the logic bench
-model/devglass_tt.par: netlist layout benches/model/characterise.py
+model/devglass_tt.par: netlist layout extraction benches/model/characterise.py
 	signoff sim $(CONFIG) model --corner tt --out build/model_params
 	cp build/model_params/spec/model/tt/devglass_tt.par $@
 
 # Longer runs outside CI; their results are kept in doc/runs.rst
 CROSSING_CORNERS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_passives_low,ff_cold_passives_high,ff_hot_passives_high
-crossings: netlist rtl layout
+crossings: netlist rtl layout extraction
 	signoff sim crossings/devglass.toml loopgain stability spurious startup squarer_duty test_mux_ac osc \
 	  --corner $(CROSSING_CORNERS) --out build/crossings
 
-sweeps: netlist rtl layout
+sweeps: netlist rtl layout extraction
 	signoff sim $(CONFIG) testmode --corner ss_cold,ff_hot --at tone_offset=0,0.9 --at tone_amplitude=0.1,0.8 \
 	  --out build/sweeps/testmode
 	signoff sim $(CONFIG) osc --corner ff_hot --at ipre=12u,20u,40u --out build/sweeps/osc
@@ -96,7 +96,7 @@ GROWTH_TB := iverilog -g2012 -Wall -Wno-timescale -s model_tb -o build/plots/gro
   -P model_tb.START_AT_AMPLITUDE=0 -P model_tb.EN_RISE_NS=1000 -P model_tb.CYCLES=2000000 \
   -P model_tb.ENVELOPE_EVERY=5000 benches/model/model_tb.sv model/devglass_model.sv rtl/devglass_count.sv
 
-plots: layout
+plots: layout extraction
 	@test -n "$(SIGNOFF_NAME)" || { echo "plots: SIGNOFF_NAME must name the sign-off run in $(SIGNOFF_RUN)"; exit 1; }
 	@test -f $(SIGNOFF_RUN)/report.json || { echo "plots: no sign-off run in $(SIGNOFF_RUN)"; exit 1; }
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
@@ -109,12 +109,24 @@ plots: layout
 	SIGNOFF_RUN=$(SIGNOFF_RUN) SIGNOFF_NAME="$(SIGNOFF_NAME)" \
 	  PLOTS_NAME="make plots at commit $$(git rev-parse --short HEAD)" python3 doc/plot_datasheet.py
 
-# Route capacitance of the macro beyond its leaves, for the decks that wire
-# the leaves by hand (stability, the tia_core block bench)
-build/routes.spice: benches/route_caps.py spice/devglass.spice spice/devglass_amp.spice $(NETLISTS) $(LAYOUTS)
-	signoff extract signoff/core.toml > build/routes.log
+# The macro's flat extraction with each transistor's parallel fingers merged,
+# which the whole-circuit benches simulate, and the routes' capacitance beyond
+# the leaves for the decks that wire the leaves by hand (stability, the
+# tia_core block bench)
+EXTRACTED := build/merged/devglass.spice build/merged/devglass_amp.spice build/routes.spice
+
+build/extracted/devglass.spice: $(NETLISTS) $(LAYOUTS) spice/devglass.spice spice/devglass_amp.spice
+	signoff extract signoff/core.toml > build/extract.log
+	@test -s build/extracted/devglass_amp.spice
+
+build/merged/%.spice: build/extracted/devglass.spice benches/merge_fingers.py
+	python3 benches/merge_fingers.py build/extracted/$*.spice $@
+
+build/routes.spice: build/extracted/devglass.spice benches/route_caps.py
 	python3 benches/route_caps.py build/extracted/devglass.spice build/extracted $@ \
-	  spice/devglass.spice spice/devglass_amp.spice >> build/routes.log
+	  spice/devglass.spice spice/devglass_amp.spice > build/routes.log
+
+extraction: $(EXTRACTED)
 
 # README test command: unit tests, then every sign-off configuration
 check: netlist rtl layout unit signoff
@@ -128,7 +140,7 @@ unit: netlist rtl
 # first extraction leaves idle; each writes a log, printed once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-signoff: netlist rtl layout build/routes.spice
+signoff: netlist rtl layout extraction
 	@echo "Open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending || echo "  none"
 	@mkdir -p build/logs; pids=(); \
 	for config in $(OTHER_CONFIGS); do \

@@ -108,9 +108,9 @@ via via3 $in_x(inn) -50.0
 # Squarer at the far end, its right edge against the clk lane. Its pins in
 # its own coordinates: inputs on the left edge, supplies and controls on top,
 # clk on the right edge.
-set sq_w 70.0
-set sq_h 72.0
-array set sq_top {vdd 42.5 vss 45.7 vbn_sq 47.1 en 46.4}
+set sq_w 67.42
+set sq_h 62.5
+array set sq_top {vdd 62.0 vss 47.9 vbn_sq 49.3 en 48.6}
 array set sq_left {inp 45.5 inn 42.5}
 set sq_clk 9.7
 set clk_x 264.0
