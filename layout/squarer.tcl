@@ -96,7 +96,8 @@ proc tracks {} {
 }
 
 # Floorplan in y: nfet row, channel 1, pfet row on vdd_sq facing down, the
-# pline strip, tails and pairs facing up, channel 2, resistors
+# pline strip, tails and second and third pairs facing up, channel 2, the
+# input pair facing down, resistors and the coupling capacitors
 set y_n_diff 1.9
 set y_n_rail 2.11
 set y_p1_diff 12.9
@@ -105,7 +106,9 @@ set y_strip {13.48 13.71}
 set y_p2_diff 14.3
 set y_p2_rail 14.51
 set y_pair_diff 15.32
+set y_input_pair 30.0
 set y_res 30.0
+set y_res_gate 32.3
 
 # Channel tracks from the bottom. Where an nfet column and a pfet column
 # share an x, the nfet's track must be the lower one. drop lies between the
@@ -116,8 +119,10 @@ foreach net {line_s hold_n vbn_sq mirror compare pline en_b drop en clk hold_p} 
     set track(1,$net) [expr {4.3 + 0.6 * $k}]
     incr k
 }
+# gate_bias lies right under the input pair, the only track besides the
+# pair's own three that crosses it
 set k 0
-foreach net {tail pre_n pre_p mid_p mid_n mirror compare gate_p gate_n gate_bias vss vbn_sq line_s} {
+foreach net {tail pre_n pre_p gate_bias mid_p mid_n mirror compare vss vbn_sq line_s} {
     set track(2,$net) [expr {20.8 + 0.6 * $k}]
     incr k
 }
@@ -147,7 +152,7 @@ proc mos {name kind w l nf xc face ybase nets} {
         place $def $name $xc [expr {$ybase - $w / 2.0 + $shift}]
         set edge [expr {$ybase - $w}]
         set pad($name) [expr {$ybase + $gap}]
-        set channel 1
+        set channel [expr {$ybase > 20 ? 2 : 1}]
     } else {
         set def [device $kind w $w l $l nf $nf guard 0 topc 0 botc 1]
         place $def $name $xc [expr {$ybase + $w / 2.0 - $shift}]
@@ -280,37 +285,52 @@ via1 $x_vdd_sq $y_p2_rail
 # Input pair: ABBA over two mirrored islands, each with a dummy finger at
 # both ends, so that pre_n and pre_p see the same columns and dummies. A is
 # M1 (gate_p, drain pre_n); each dummy is shorted to the drain beside it.
-set yp [expr {$y_pair_diff - 0.32}]
-foreach {name xc order} {pair_left 13.78 {pre_n pre_p} pair_right 16.98 {pre_p pre_n}} {
+# The pair faces up to the coupling capacitors, so that each gate reaches
+# its plate on a riser of 6 um with nothing of another net beside it. Every
+# femtofarad on gate_p adds about 0.7 fF at inp.
+set yp [expr {$y_input_pair + 0.32}]
+set y_diff [expr {$y_input_pair - 2.0}]
+foreach {name xc order} {pair_left 9.7 {pre_n pre_p} pair_right 12.9 {pre_p pre_n}} {
     lassign $order left right
-    mos $name pfet_01v8_lvt 2 0.35 4 $xc up $y_pair_diff [list $left $left tail_a $right $right]
+    mos $name pfet_01v8_lvt 2 0.35 4 $xc down $y_input_pair [list $left $left tail_a $right $right]
     foreach side {-1 1} {
         set xpad [expr {$xc + 0.96 * $side}]
         set xcol [expr {$xc + 1.28 * $side}]
         rect m1 [expr {min($xpad - 0.155, $xcol - 0.115)}] [expr {$yp - 0.115}] [expr {max($xpad + 0.155, $xcol + 0.115)}] [expr {$yp + 0.115}]
-        column $xcol [expr {$yp - 0.115}] $y_pair_diff
+        column $xcol $y_input_pair [expr {$yp + 0.115}]
     }
 }
-# gate_p: A pads up to a metal2 bar that leaves on the left
-via1 13.46 $yp
-via1 17.30 $yp
-rect m2 11.84 [expr {$yp - 0.16}] 17.46 [expr {$yp + 0.16}]
-via1 12.0 $yp
-column 12.0 $yp $track(2,gate_p)
-land 2 gate_p 12.0
-# gate_n: B pads down on li to a bar under the row that leaves on the right
-foreach x {14.10 16.66} {
-    rect li [expr {$x - 0.175}] 14.0 [expr {$x + 0.175}] [expr {$yp + 0.085}]
-    rect m1 [expr {$x - 0.155}] 14.6 [expr {$x + 0.155}] [expr {$yp + 0.115}]
+rect nwell 7.32 [expr {$y_diff - 1.18}] 15.28 [expr {$y_input_pair + 0.5}]
+tap n 7.62 [expr {$y_diff - 0.93}] 14.98 [expr {$y_diff - 0.4}] 0
+foreach x {9.7 12.9} { rect mcon [expr {$x - 0.085}] [expr {$y_diff - 0.75}] [expr {$x + 0.085}] [expr {$y_diff - 0.58}] }
+
+# The gate vias sit on the R1 and R2 heads, in the plate margin beside the
+# capm
+set y_via [expr {$y_res_gate + 0.18}]
+
+# gate_p: A pads up to a metal2 bar above the pads, riser on the left
+set y_bar [expr {$yp + 0.55}]
+foreach x {9.38 13.22} {
+    via1 $x $yp
+    rect m2 [expr {$x - 0.16}] $yp [expr {$x + 0.16}] [expr {$y_bar + 0.16}]
 }
-rect li 13.925 14.0 18.93 14.17
-rect mcon 18.675 14.0 18.845 14.17
-column 18.76 13.97 $track(2,gate_n)
-rect m1 18.615 13.94 18.905 14.23
-land 2 gate_n 18.76
-rect nwell 11.4 14.82 19.36 18.5
-tap n 11.7 17.72 19.06 18.25 0
-foreach x {13.78 16.98} { rect mcon [expr {$x - 0.085}] 17.9 [expr {$x + 0.085}] 18.07 }
+rect m2 8.64 [expr {$y_bar - 0.16}] 13.38 [expr {$y_bar + 0.16}]
+rect m2 8.64 [expr {$y_bar - 0.16}] 8.96 $y_via
+via1 8.8 $y_via
+via via2 8.8 $y_via
+
+# gate_n: B pads up on li to a bar above, riser on the right
+set y_li [expr {$yp + 0.83}]
+foreach x {10.02 12.58} {
+    rect li [expr {$x - 0.175}] [expr {$yp - 0.085}] [expr {$x + 0.175}] [expr {$y_li + 0.17}]
+    rect m1 [expr {$x - 0.155}] [expr {$yp - 0.115}] [expr {$x + 0.155}] [expr {$yp + 0.4}]
+}
+rect li 9.845 $y_li 13.97 [expr {$y_li + 0.17}]
+rect mcon 13.715 $y_li 13.885 [expr {$y_li + 0.17}]
+rect m1 13.655 [expr {$y_li - 0.06}] 13.945 [expr {$y_li + 0.23}]
+column 13.8 [expr {$y_li - 0.03}] $y_via
+via1 13.8 $y_via
+via via2 13.8 $y_via
 
 # Second and third pairs, one shared tail column each, gates on risers
 foreach {name w xc tail left right drain_left drain_right well_top tap_y} {
@@ -360,24 +380,29 @@ proc single {name l x side first last} {
 }
 proc end_column {x net {from ""}} {
     global track y_res
+    if {$net eq "-"} { return }
     if {$from eq ""} { set from [expr {$y_res + 0.33}] }
     column $x $track(2,$net) $from 0.125
     land 2 $net $x
 }
 
-resistor R1 22.5 8 3.5 gate_p gate_bias
-resistor R2 22.5 8 11.9 gate_bias gate_n
-single RA1 8 21.8 -1 pre_n vss
-single RA2 8 22.8 1 pre_p vss
-single RB1 10 25.0 -1 mid_p vss
-single RB2 10 26.0 1 mid_n vss
+# R1 and R2 lie under their own plates, gate ends on the risers and heads
+# just inside the plates
+set y_res $y_res_gate
+resistor R1 22.5 8 2.99 gate_bias -
+resistor R2 22.5 8 13.8 - gate_bias
+set y_res 30.0
+single RA1 8 22.8 -1 pre_n vss
+single RA2 8 23.8 1 pre_p vss
+single RB1 10 26.0 -1 mid_p vss
+single RB2 10 27.0 1 mid_n vss
 single RC1 20 45.24 -1 compare mirror
 single RS 6 33.2 1 line_s vss
 resistor R4 24 10 35.5 gate_bias vss
 resistor R3 20 6 52.0 gate_bias vbn_sq
 
 # Decaps and coupling capacitors. C3 is three units whose vss plates are
-# joined on metal3 and whose vdd_sq tops meet on metal4; C4 sits beside the
+# joined on metal3 and whose vdd_sq tops meet on metal4; C4 sits above the
 # coupling pair, its vdd_sq strip tied to the top of the unit next to it.
 set unit [device cap_mim_m3_1 w 30 l 30]
 place $unit C3a 18.43 15.7 h
@@ -387,31 +412,32 @@ rect m3 34.3 0.5 35.6 30.9
 rect m3 35.56 30.8 67.42 32.2
 rect m4 33.9 10.0 36.0 20.0
 rect m4 40.0 30.4 60.0 32.6
-place [device cap_mim_m3_1 w 20 l 20] C4 23.43 42.3
-rect m4 33.86 40.0 36.0 45.0
+place [device cap_mim_m3_1 w 20 l 20] C4 23.43 52.3
+rect m4 33.86 50.0 36.0 55.0
+
+# C1 and C2 side by side over R1 and R2, mirrored about the pair, contact
+# strips facing each other and the gate vias beside them
 set coupling [device cap_mim_m3_1 w 7 l 7]
-place $coupling C1 6.93 48.35
-place $coupling C2 6.93 39.65 v
+place $coupling C1 5.67 35.8
+place $coupling C2 16.93 35.8 h
 
-# Inputs to the top plates, bottom plates down to the gate tracks
-foreach {net y} {inp 45.5 inn 42.5} {
-    stack 1.0 $y 4
-    rect m4 0.75 [expr {$y - 0.25}] 3.2 [expr {$y + 0.25}]
-    rect m2 0 [expr {$y - 0.16}] 1.0 [expr {$y + 0.16}]
-}
-stack 10.3 45.2 3
-column 10.3 $track(2,gate_p) 45.2
-land 2 gate_p 10.3
-via via2 10.3 42.5
-rect m2 10.3 42.34 11.26 42.66
-via1 11.1 42.5
-column 11.1 $track(2,gate_n) 42.5
-land 2 gate_n 11.1
+# Inputs to the top plates. inn crosses under inp on metal2 and comes down
+# to C2 clear of the C4 plates.
+stack 1.0 45.5 4
+rect m2 0 45.34 1.0 45.66
+rect m4 0.75 45.25 3.2 45.75
+rect m4 2.7 39.0 3.2 45.75
+rect m2 0 42.34 10.8 42.66
+via via2 10.8 42.5
+via via3 10.8 42.5
+rect m4 10.55 41.05 11.05 42.75
+rect m4 10.55 41.05 14.9 41.55
+rect m4 14.4 39.0 14.9 41.55
 
-# pline from the top of C4 down to the strip
-stack 20.0 57.25 4
-rect m4 19.75 51.8 20.25 57.5
-column 20.0 [lindex $y_strip 0] 57.25
+# pline from the bottom edge of C4 down to the strip
+stack 28.3 40.6 4
+rect m4 28.05 40.35 28.55 43.0
+column 28.3 [lindex $y_strip 0] 40.6
 
 # vdd through R5, under the top-right unit, to vdd_sq. The spine takes
 # vdd_sq to the rails and, through the bottom plate of C4, to the decap tops.
