@@ -106,7 +106,7 @@ set y_strip {13.48 13.71}
 set y_p2_diff 14.3
 set y_p2_rail 14.51
 set y_pair_diff 15.32
-set y_input_pair 30.0
+set y_input_pair 30.33
 set y_res 30.0
 set y_res_gate 32.3
 
@@ -308,14 +308,14 @@ foreach x {9.7 12.9} { rect mcon [expr {$x - 0.085}] [expr {$y_diff - 0.75}] [ex
 # capm
 set y_via [expr {$y_res_gate + 0.18}]
 
-# gate_p: A pads up to a metal2 bar above the pads, riser on the left
+# gate_p: A pads up to a metal1 bar just clear of the C3a plate, riser on
+# the left
 set y_bar [expr {$yp + 0.55}]
 foreach x {9.38 13.22} {
-    via1 $x $yp
-    rect m2 [expr {$x - 0.16}] $yp [expr {$x + 0.16}] [expr {$y_bar + 0.16}]
+    rect m1 [expr {$x - 0.155}] [expr {$yp - 0.115}] [expr {$x + 0.155}] $y_bar
 }
-rect m2 8.64 [expr {$y_bar - 0.16}] 13.38 [expr {$y_bar + 0.16}]
-rect m2 8.64 [expr {$y_bar - 0.16}] 8.96 $y_via
+rect m1 8.685 [expr {$y_bar - 0.115}] 13.375 [expr {$y_bar + 0.115}]
+column 8.8 [expr {$y_bar - 0.115}] $y_via
 via1 8.8 $y_via
 via via2 8.8 $y_via
 
@@ -323,7 +323,7 @@ via via2 8.8 $y_via
 set y_li [expr {$yp + 0.83}]
 foreach x {10.02 12.58} {
     rect li [expr {$x - 0.175}] [expr {$yp - 0.085}] [expr {$x + 0.175}] [expr {$y_li + 0.17}]
-    rect m1 [expr {$x - 0.155}] [expr {$yp - 0.115}] [expr {$x + 0.155}] [expr {$yp + 0.4}]
+    rect m1 [expr {$x - 0.155}] [expr {$yp - 0.115}] [expr {$x + 0.155}] [expr {$yp + 0.29}]
 }
 rect li 9.845 $y_li 13.97 [expr {$y_li + 0.17}]
 rect mcon 13.715 $y_li 13.885 [expr {$y_li + 0.17}]
@@ -415,18 +415,25 @@ rect m4 40.0 30.4 60.0 32.6
 place [device cap_mim_m3_1 w 20 l 20] C4 23.43 52.3
 rect m4 33.86 50.0 36.0 55.0
 
-# C1 and C2 side by side over R1 and R2, mirrored about the pair, contact
-# strips facing each other and the gate vias beside them
-set coupling [device cap_mim_m3_1 w 7 l 7]
-place $coupling C1 5.67 35.8
-place $coupling C2 16.93 35.8 h
+# C1 and C2 side by side over R1 and R2, mirrored about the pair. They are
+# painted here rather than taken from the kit's cell, whose contact strip
+# on the bottom plate adds 0.4 fF at each input; the gate vias come up
+# through a tab at the inner lower corner.
+proc coupling {xc yc} {
+    foreach {layer half} {mimcap 3.5 mimcc 3.3 m4 3.305 m3 3.7} {
+        rect $layer [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    }
+}
+coupling 4.94 35.8
+coupling 17.66 35.8
 
 # Inputs to the top plates. inn crosses under inp on metal2 and comes down
 # to C2 clear of the C4 plates.
-stack 1.0 45.5 4
 rect m2 0 45.34 1.0 45.66
-rect m4 0.75 45.25 3.2 45.75
-rect m4 2.7 39.0 3.2 45.75
+via via2 1.0 45.5
+via via3 1.0 45.5
+rect m4 0.75 45.25 2.14 45.75
+rect m4 1.64 39.0 2.14 45.75
 rect m2 0 42.34 10.8 42.66
 via via2 10.8 42.5
 via via3 10.8 42.5
