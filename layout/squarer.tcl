@@ -420,7 +420,7 @@ rect m4 33.86 50.0 36.0 55.0
 # on the bottom plate adds 0.4 fF at each input; the gate vias come up
 # through a tab at the inner lower corner.
 proc coupling {xc yc} {
-    foreach {layer half} {mimcap 3.5 mimcc 3.3 m4 3.305 m3 3.7} {
+    foreach {layer half} {mimcap 3.5 mimcc 2.8 m4 2.805 m3 3.7} {
         rect $layer [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
     }
 }
@@ -432,14 +432,14 @@ coupling 17.66 35.8
 rect m2 0 45.34 1.0 45.66
 via via2 1.0 45.5
 via via3 1.0 45.5
-rect m4 0.75 45.25 2.14 45.75
-rect m4 1.64 39.0 2.14 45.75
+rect m4 0.75 45.25 2.7 45.75
+rect m4 2.2 38.4 2.7 45.75
 rect m2 0 42.34 10.8 42.66
 via via2 10.8 42.5
 via via3 10.8 42.5
 rect m4 10.55 41.05 11.05 42.75
-rect m4 10.55 41.05 14.9 41.55
-rect m4 14.4 39.0 14.9 41.55
+rect m4 10.55 41.05 15.4 41.55
+rect m4 14.9 38.4 15.4 41.55
 
 # pline from the bottom edge of C4 down to the strip
 stack 28.3 40.6 4
