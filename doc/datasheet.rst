@@ -399,13 +399,16 @@ are met as well, in the same CI run.
 Area and power
 --------------
 
-The four drawn blocks take 0.0565 mm² (``signoff run signoff/core.toml``,
-the same day): bias_filter 51,398 µm², of which about 41,400 µm² is MIM, cmfb
-3,425 µm², tia_core 1,291 µm² and feedback 387 µm². Not drawn yet: the limiter (two
-16 µm by 0.15 µm nfet fingers each way), amp_supply,
-whose gate decap alone is 6,000 µm² and which could sit under the bias
-filter's MIM, the squarer (3,200 µm² of MIM) and the test mux (2,000 µm² of
-MIM). The count logic through the OpenROAD flow (sky130hd) has 3,166 µm² of
+The macro is 272.7 µm by 273.0 µm, 0.0744 mm² (``signoff run
+signoff/core.toml``, lvs check): bias_filter 51,398 µm², of which about
+41,400 µm² is MIM, with amp_supply's 9,344 µm² under its vss plate, the squarer
+SQUARER_AREA µm², the test mux 3,700 µm², cmfb 3,425 µm², tia_core 1,291 µm²,
+feedback 387 µm² and the limiter 154 µm², and the routes between them. The LEF
+abstract is ``build/layout/devglass.lef``. The disk's four pins are on the
+bottom edge (inp and inn at x = 47 to 48 µm, outp and outn at 117 to
+118 µm, from the macro's lower-left corner at (−8.56, −80.15) µm), the control,
+test and clock pins on the top edge, and vdd and vss are metal3 straps across
+the macro that the LEF marks as power and ground. The count logic through the OpenROAD flow (sky130hd) has 3,166 µm² of
 standard cells on a die of 7,272 µm².
 
 Oscillating with TEST off at 1.8 V and 27 °C the IP draws 3.28 to 3.41 mW
@@ -733,7 +736,7 @@ itself in ``build/plots/``.
    The clk edge against the disk current, period by period, while vdd steps
    up by 50 mV and back, at the five corners (edge_step, extracted core).
 
-.. figure:: core_layout.png
+.. figure:: macro_layout.png
 
-   The four drawn blocks of the core, from the GDS that ``make layout``
-   draws.
+   The macro with its blocks named, from the GDS that ``make layout`` draws
+   (``doc/plot_layout.py``).

@@ -297,7 +297,7 @@ benches did not hold were run: heavier pads, a slow step of the shared supply
 and the same step on the shared ground. A reviewer who had no part in the
 work then read the plan for the whole macro and the level control against the
 built circuit. The cases below carry on the numbering. Those that belong to
-the macro or the level control are not built yet, and say so.
+the level control are not built yet, and say so.
 
 .. list-table::
    :header-rows: 1
@@ -356,9 +356,14 @@ the macro or the level control are not built yet, and say so.
        blocks are estimates, so there is no macro for a chip team to place
        and signoff's own table labels the rows as met on the schematic.
      - medium
-     - The whole macro: the undrawn leaves drawn, the two upper levels
-       assembled with their routes, a LEF.
-     - Not built yet.
+     - The whole macro: the seven leaves drawn, devglass_amp and devglass
+       assembled with their routes at explicit coordinates, a LEF with the
+       supply straps marked. Every whole-circuit bench simulates one
+       extraction of the macro, with each transistor's parallel fingers
+       merged, and the kit's clock buffers are extracted too.
+     - ``signoff/core.toml`` (DRC, LVS and extraction of every leaf and both
+       upper levels, the lef check of devglass, a row on each leaf alone, the
+       planted ``mux_inputs_crossed`` fault), ``tests/test_merge_fingers.py``.
    * - 27
      - The level shunts' gates cannot reach threshold at 1.62 V: their
        channel sits near 1.0 V of common mode at ss_cold and the gate would
@@ -389,8 +394,10 @@ the macro or the level control are not built yet, and say so.
      - high
      - Find the regulated state statically and start every transient
        there. Count each bench's run-seconds before adding a row.
-     - ``make check`` time in the runs document. The level control's part
-       is not built yet.
+     - ``make check`` time in the runs document. The macro's extraction is
+       simulated with its fingers merged, which made the whole-circuit
+       transients faster than on the leaves' extractions before. The level
+       control's part is not built yet.
    * - 31
      - A set point from iref through res_high_po moves by −17 to +15 % over
        the corners before any other error, against a ±15 % budget.
@@ -403,14 +410,18 @@ the macro or the level control are not built yet, and say so.
      - medium
      - Keep the leaves' extractions there, with the routes' capacitance
        from the macro's extraction.
-     - Not built yet (macro).
+     - ``stability`` at every corner, on the leaves' extractions and
+       ``build/routes.spice``, which ``benches/route_caps.py`` writes from
+       the macro's extraction (``tests/test_route_caps.py``).
    * - 33
      - A run with no disk and TEST off started from the operating point
        stays quiet whatever the clk-to-input coupling, so it could not fail.
      - medium
      - Kick the run (an en step or a current pulse into inp) and require
        clk activity to die out.
-     - Not built yet (macro).
+     - ``clk_quiet`` on the extracted macro at every corner: a DM kick one
+       way and back toggles clk within 20 ns, its last edge comes within
+       300 ns and it then stays still.
    * - 34
      - vlevel would carry two roles: the chip holds it at vss, so a readout
        of the control on it is shorted, and with the control off an undriven

@@ -563,51 +563,117 @@ same command gave, over all 140 seeds: 79.2 dB of rejection and 0.64 V of load
 headroom (both at ss_cold_passives_low), 0.17 V on the tail, and 30.9 kΩ of
 transresistance (ff_cold). Every row was met.
 
-Extraction of the drawn core
-----------------------------
+The whole macro
+---------------
 
-``signoff extract signoff/core.toml tia_core feedback cmfb bias_filter`` writes
-the capacitance-only netlists that every bench simulates. The capacitance that
-each drawn block adds between an output and the input that the disk's
-feedthrough reaches, read from those netlists:
+devglass is drawn as one macro, 272.7 µm by 273.0 µm (0.0744 mm², against a
+budget of 0.075 mm²), pictured in ``doc/macro_layout.png`` (``python3
+doc/plot_layout.py`` after ``make layout``). The bias filter's MIM array fills
+the top. amp_supply's decap and metal resistor sit under its lower, vss plate.
+A strip along the bottom holds the test mux, tia_core with feedback, cmfb and
+the limiter in a substrate tap ring on vss, and the squarer at the far end.
+The disk's pins are on the bottom edge, inp and inn at x = 47 to 48 µm and outp
+and outn at 117 to 118 µm, and iref, en, vlevel, test, test_pad and clk are on
+the top edge. vdd and vss are metal3 straps across the macro under the MIM
+array, which the LEF (``lef write``, checked by signoff's lef check) marks as
+power and ground. ``layout/devglass_amp.tcl`` places the amplifier's six leaves
+and ``layout/devglass.tcl`` adds the mux and the squarer, each route at explicit
+coordinates.
+
+``signoff extract signoff/core.toml`` writes the flat netlists below
+(capacitance only). The couplings that add to the disk's 8 fF of feedthrough,
+and those from clk to the inputs:
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Cell
+     - Area (µm²)
+     - All wiring (fF)
      - outp to inp (fF)
      - outn to inn (fF)
-     - All wiring (fF)
-     - Area (µm²)
    * - tia_core
+     - 1,291
+     - 300
      - 0.175
      - 0.146
-     - 300
-     - 1,291
    * - feedback
+     - 387
+     - 27
      - 0.009
      - 0.004
-     - 27
-     - 387
    * - cmfb
-     -
-     -
-     - 385
      - 3,425
+     - 385
+     -
+     -
    * - bias_filter
-     -
-     -
-     - 5,203
      - 51,398
+     - 5,203
+     -
+     -
+   * - amp_supply
+     - 9,344
+     - 419
+     -
+     -
+   * - limiter
+     - 154
+     - 25
+     -
+     -
+   * - squarer
+     - SQUARER_AREA
+     - SQUARER_WIRING
+     -
+     -
+   * - test_mux
+     - 3,700
+     - 309
+     -
+     -
+   * - devglass (the macro)
+     - 74,436
+     - MACRO_WIRING
+     - 0.190
+     - 0.150
 
-The drawn blocks add 0.18 fF and 0.15 fF to the pairs, under the 1 fF that
-the upper level allows for the routes between them, and the core takes
-0.0565 mm² (areas from the lvs check of ``signoff run signoff/core.toml``).
-Most of the wiring in cmfb and bias_filter is metal4 over the MIM arrays, which
-Magic extracts beside the MIM devices. The loop gain at ff_cold was 1.655 on the
-schematic in the first circuit's CI run and 1.655 with all four blocks
-extracted (``signoff sim signoff/devglass.toml loopgain --corner ff_cold``,
-before Rf was lengthened, 1.711 after), inside the budget of a 10 % drop.
+outp to inp and outn to inn are each under 1 fF and 0.040 fF apart, within the
+0.1 fF budget. The first drawing read 0.266 fF from outp to inp, because the
+outp run passed over feedback's inp side (see the design note on the output
+balance). The extraction holds no capacitance from clk to inp or inn: clk
+leaves the squarer's right edge and runs up the macro's right edge, 215 µm
+from the inputs, and the nearest coupling of clk to the loop is 0.005 fF to
+outn inside the squarer. ``clk_quiet`` kicks the inputs with no disk and TEST
+off and reads clk falling still within 90 to 110 ns of the kick at every
+corner.
+
+Which netlist each bench simulates, read from the ``cells.spice`` of each run:
+the whole-circuit benches (osc, bounce, edge_step, loopgain, spurious, psrr,
+noise, power, standby, startup, testmode, testmode_dc, bias_lines, clk_quiet
+and the model) take devglass, or devglass_amp for startup, testmode_dc and the
+model's bias run, as one flat extraction ("extracted by the project"). The
+block benches that instantiate a leaf alone, squarer_duty, squarer_enable,
+squarer_idle, squarer_input, squarer_offset, squarer_step, test_mux_ac,
+test_mux_tone and the core configuration's rows, take that leaf's own
+extraction ("extracted by Magic"). The kit's clock buffers are extracted from
+the kit's layout.
+
+The stability deck opens the loops at vcmfb and at the pair's gates, which a
+flat extraction cannot. It wires the leaves' own extractions and adds
+``build/routes.spice``, the subcircuit that ``benches/route_caps.py`` writes
+from the macro's extraction: for each net between leaves, its capacitance in
+the macro less that of the leaf ports on it, and the couplings between the
+inputs and outputs less those inside the leaves. ROUTES_SENTENCE The
+tia_core block bench in the core configuration wires the same routes.
+
+The benches simulate the macro's extraction with each transistor's parallel
+fingers merged (``benches/merge_fingers.py``, run by ``make extraction``).
+Magic lists every finger as a device of its own, 534 in the macro, and osc took
+586 s at tt on them against about 310 s a corner on the leaves' extractions
+before. Merged, the macro is 109 transistors and osc ran in about a minute.
+The design note on the macro's fingers has the timings and the figures with
+and without merging, which agree within 0.1 % at tt.
 
 Time of the whole-circuit benches
 ---------------------------------

@@ -157,9 +157,9 @@ hwire m2 [expr {$sq_x + $sq_w - 0.25}] $clk_x $clk_y
 vwire m2 $clk_x $clk_y $top
 
 # Inner nets that benches probe
-tag xamp_vdd_amp m2 20.0 -2.9
+tag xamp_vbp m2 20.0 -2.9
 tag xamp_vbn m2 20.0 -3.4
-tag xamp_vbp m2 20.0 -3.9
+tag xamp_vdd_amp m2 20.0 -3.9
 tag xamp_vcmfb m2 46.2 -20.0
 tag xamp_xcore_tail m2 73.7 -56.5
 tag vbn_sq m2 100.0 $turn(vbn_sq)

@@ -82,7 +82,7 @@ foreach net {vdd vss} {
 # Left channel: metal2 lanes from the bias filter's channel down to the top
 # channel under the straps. Inner lanes turn right first, so no two cross.
 # vdd and vss sit 1.5 um apart, over the test mux's supply pins below.
-foreach net {en vbn_sq vdd_amp vbn vbp vlevel} k {0 1 2 3 4 5} {
+foreach net {en vbn_sq vbp vbn vdd_amp vlevel} k {0 1 2 3 4 5} {
     set lane($net) [expr {-2.8 - 0.5 * $k}]
     set turn($net) [expr {-1.9 - 0.5 * $k}]
 }
@@ -128,7 +128,7 @@ set far(vbn_sq) 191.3
 foreach net {en vbn_sq} {
     hwire m2 $lane($net) $far($net) $turn($net)
 }
-foreach net {vdd_amp vbn vbp vlevel} x {45.1 44.6 44.1 43.6} {
+foreach net {vbp vbn vdd_amp vlevel} x {45.1 44.6 44.1 43.6} {
     hwire m2 $lane($net) $x $turn($net)
     set drop($net) $x
 }
