@@ -415,31 +415,33 @@ rect m4 40.0 30.4 60.0 32.6
 place [device cap_mim_m3_1 w 20 l 20] C4 23.43 52.3
 rect m4 33.86 50.0 36.0 55.0
 
-# C1 and C2 side by side over R1 and R2, mirrored about the pair. They are
-# painted here rather than taken from the kit's cell, whose contact strip
+# C1 and C2, 5.5 um squares of 62 fF, side by side over R1 and R2,
+# mirrored about the pair. Each input sees the gate side's wiring through
+# its series plate, so the plates are no larger than the duty rows need.
+# They are painted here rather than taken from the kit's cell, whose contact strip
 # on the bottom plate adds 0.4 fF at each input; the gate vias come up
 # through a tab at the inner lower corner.
 proc coupling {xc yc} {
-    foreach {layer half} {mimcap 3.5 mimcc 2.8 m4 2.805 m3 3.7} {
+    foreach {layer half} {mimcap 2.75 mimcc 2.05 m4 2.055 m3 2.95} {
         rect $layer [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
     }
 }
-coupling 4.94 35.8
-coupling 17.66 35.8
+coupling 5.69 35.05
+coupling 16.91 35.05
 
 # Inputs to the top plates. inn crosses under inp on metal2 and comes down
 # to C2 clear of the C4 plates.
 rect m2 0 45.34 1.0 45.66
 via via2 1.0 45.5
 via via3 1.0 45.5
-rect m4 0.75 45.25 2.7 45.75
-rect m4 2.2 38.4 2.7 45.75
+rect m4 0.75 45.25 4.2 45.75
+rect m4 3.7 37.0 4.2 45.75
 rect m2 0 42.34 10.8 42.66
 via via2 10.8 42.5
 via via3 10.8 42.5
 rect m4 10.55 41.05 11.05 42.75
 rect m4 10.55 41.05 15.4 41.55
-rect m4 14.9 38.4 15.4 41.55
+rect m4 14.9 37.0 15.4 41.55
 
 # pline from the bottom edge of C4 down to the strip
 stack 28.3 40.6 4

@@ -52,14 +52,14 @@ C {devices/lab_pin.sym} 880 -250 0 0 {name=l20 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 920 -220 0 1 {name=l21 sig_type=std_logic lab=pline}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l22 sig_type=std_logic lab=vdd_sq}
 T {off: line to vdd_sq} 960 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l23 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l24 sig_type=std_logic lab=gate_p}
-T {100 fF, top plate on inp} -40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {62 fF, top plate on inp} -40 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C2 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l25 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 200 430 0 1 {name=l26 sig_type=std_logic lab=gate_n}
-T {100 fF, top plate on inn} 160 450 0 0 0.2 0.2 {}
+T {62 fF, top plate on inn} 160 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=R3 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l27 sig_type=std_logic lab=gate_bias}
 C {devices/lab_pin.sym} 400 430 0 1 {name=l28 sig_type=std_logic lab=vbn_sq}
