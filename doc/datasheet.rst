@@ -402,7 +402,7 @@ Area and power
 The macro is 272.7 µm by 273.0 µm, 0.0744 mm² (``signoff run
 signoff/core.toml``, lvs check): bias_filter 51,398 µm², of which about
 41,400 µm² is MIM, with amp_supply's 9,344 µm² under its vss plate, the squarer
-SQUARER_AREA µm², the test mux 3,700 µm², cmfb 3,425 µm², tia_core 1,291 µm²,
+4,214 µm², the test mux 3,700 µm², cmfb 3,425 µm², tia_core 1,291 µm²,
 feedback 387 µm² and the limiter 154 µm², and the routes between them. The LEF
 abstract is ``build/layout/devglass.lef``. The disk's four pins are on the
 bottom edge (inp and inn at x = 47 to 48 µm, outp and outn at 117 to

@@ -623,8 +623,8 @@ and those from clk to the inputs:
      -
      -
    * - squarer
-     - SQUARER_AREA
-     - SQUARER_WIRING
+     - 4,214
+     - 620
      -
      -
    * - test_mux
@@ -634,7 +634,7 @@ and those from clk to the inputs:
      -
    * - devglass (the macro)
      - 74,436
-     - MACRO_WIRING
+     - 7,911
      - 0.190
      - 0.150
 
@@ -664,7 +664,7 @@ flat extraction cannot. It wires the leaves' own extractions and adds
 ``build/routes.spice``, the subcircuit that ``benches/route_caps.py`` writes
 from the macro's extraction: for each net between leaves, its capacitance in
 the macro less that of the leaf ports on it, and the couplings between the
-inputs and outputs less those inside the leaves. ROUTES_SENTENCE The
+inputs and outputs less those inside the leaves. From the macro's extraction it holds 10.4 and 11.2 fF to vss on inp and inn, 28.4 and 27.8 fF on outp and outn, 209 fF on vdd_amp, and at most 0.077 fF between an input and an output (outn to inp). The
 tia_core block bench in the core configuration wires the same routes.
 
 The benches simulate the macro's extraction with each transistor's parallel
