@@ -18,14 +18,14 @@ zero phase. A CMFB on res_high_po dividers holds the output common mode. Every
 mirror gate line is bypassed by MIM capacitance to the rail that its mirror
 references, so above the gm/C pole of each line the currents ignore supply
 ripple. The squarer carries the zero crossing through resistor-loaded pairs,
-so its timing does not follow its bias current or vdd, and it runs from a local
+so its timing does not follow its bias current, and it runs from a local
 supply filtered through 200 Ω and 5.4 pF. The amplifier, its CMFB and its
 bias run from a local supply too, fed through 20 Ω with about 48 pF of gate
 decap, so that the logic's ringing on the shared rail stays out of the clipped
 outputs and the clock edges. A limiter of two nfet diodes across the outputs
 takes the excess current near ±0.9 V of DM swing, so the tops of the clipped
 outputs stay lower on the loads. A slow 50 mV step of vdd then moves the clock
-edges by at most 0.061 ps/mV at tt and the fast corners, and by 0.41 ps/mV at
+edges by at most 0.092 ps/mV at tt and the fast corners, and by 0.51 ps/mV at
 ss_cold, where the loads' headroom at 1.62 V leaves no room to do better (own
 rows, below). There is no trim.
 
@@ -109,14 +109,14 @@ With en high the bias lines charge, boosted until they near their level, and
 the bias and the output common mode settle within 45 µs of the supply ramp at
 every corner. The oscillator then grows from the disk's thermal motion with
 the time constant τ = −2Lx/(Re Zamp + Rx), about 0.6 ms at tt, so the clock
-reaches 90 % of its amplitude after 6.6 to 12.6 ms (model, below). At the operating
+reaches 90 % of its amplitude after 6.8 to 12.9 ms (model, below). At the operating
 amplitude the limiter holds the DM swing near ±0.9 V, the motional current
-settles at 34 to 42 µA, and the squarer's clock has a duty cycle within 50.7
-to 51.8 % at every corner.
+settles at 33 to 41 µA, and the squarer's clock has a duty cycle within 51.4
+to 53.0 % at every corner.
 
-With en low the IP draws at most 3.97 µA beside the reference's own current
+With en low the IP draws at most 3.93 µA beside the reference's own current
 (ff_hot, mostly the squarer's lvt devices), and clk stays at vss. With en high
-and no input the squarer rests with clk at its low level, 0.14 to 0.39 V above
+and no input the squarer rests with clk at its low level, 0.13 to 0.40 V above
 vss, because its output stage keeps a line current on against the output nfet.
 
 In TEST mode (test high, before bonding) the tester drives a tone into inp
@@ -131,16 +131,16 @@ Specification
 
 Each figure is the worst over the five corners of the specification (and over
 the 20 mismatch seeds where the row has them), from ``.ci/run`` on a clean
-clone of commit aee6958 on 2026-12-24, with the limiter and the rebuilt
-squarer. Every figure of the two tables below equals that of the earlier
-clean-clone run of 35a3e7d, whose sign-off failed on one planted fault that
-the model's TEST path stopped on (see the design note on the model and the
-swapped-feedback fault). The fix changes the model only where the TEST
-admittance is not a series RC, which it is in every run without a fault. "Extracted
-core" means that tia_core, feedback, cmfb and bias_filter are simulated from
-their extracted layouts (capacitance only), while amp_supply, the limiter,
-the squarer and the test mux are schematics and the routes between blocks
-are the estimates of the upper SPICE level.
+clone of commit 08d9a96 on 2026-12-24, the first with the whole macro drawn.
+Its sign-off failed on one planted fault, whose build step did not yet remake
+the macro's extraction; that changes no figure below. "Extracted macro" means
+that the bench simulates one flat extraction of the drawn macro (capacitance
+only), with each transistor's parallel fingers merged; "extracted amplifier"
+the same for devglass_amp, the macro without the squarer and the test mux.
+"Extracted leaves and routes" is the stability deck, which opens loops inside
+the amplifier and so wires the leaves' own extractions with the routes'
+capacitance taken from the macro's extraction (runs document, section "The
+whole macro").
 
 .. list-table::
    :header-rows: 1
@@ -153,74 +153,74 @@ are the estimates of the upper SPICE level.
      - Source
    * - Loop gain at resonance, magnitude times cosine of phase
      - at least 1.3
-     - 1.713
+     - 1.698
      - ff_cold
-     - extracted core
+     - extracted macro
    * - Loop gain with the motional branch removed, at every zero-phase crossing
      - at most −6 dB
-     - −17.2 dB
+     - −17.6 dB
      - ss_cold
-     - extracted core
+     - extracted macro
    * - CMFB loop phase margin
      - at least 55°
-     - 96.3°
+     - 95.1°
      - ff_cold
-     - extracted core
+     - extracted leaves and routes
    * - Phase margin of the amplifier's own shunt-shunt loop
      - at least 45°
-     - 72.3°
+     - 71.7°
      - ss_hot
-     - extracted core
+     - extracted leaves and routes
    * - Supply-to-differential-output attenuation at 1 MHz, worst of 20 seeds at tt, ss_cold and ss_hot
      - at least 40 dB
-     - 76.5 dB
-     - ss_hot, seed 12
-     - extracted core
+     - 78.1 dB
+     - ss_hot, seed 10
+     - extracted macro
    * - The same, stretch
      - at least 52 dB
-     - 76.5 dB, met
-     - ss_hot, seed 12
-     - extracted core
+     - 78.1 dB, met
+     - ss_hot, seed 10
+     - extracted macro
    * - Input-referred noise current at 61 MHz (.noise estimate)
      - at most 2.5 pA/√Hz
-     - 0.667 pA/√Hz
+     - 0.670 pA/√Hz
      - tt (specified there)
-     - extracted core
+     - extracted macro
    * - Envelope drift over 300 cycles from the 20 µA preset, typical
      - at least 0 %
-     - +0.746 %
+     - +0.728 %
      - tt
-     - extracted core
+     - extracted macro
    * - The same, every corner
      - at least 0 %
-     - +0.524 %
+     - +0.509 %
      - ff_hot
-     - extracted core
+     - extracted macro
    * - Clock duty cycle, whole circuit
      - 45 to 55 %
-     - 50.74 to 51.73 %
-     - ss_cold (51.73)
-     - extracted core
+     - 51.35 to 52.97 %
+     - ss_cold (52.97)
+     - extracted macro
    * - Count in TEST mode, 16-cycle window, whole circuit with its logic
      - at most 1 count
      - 0.52
      - every corner
-     - extracted core
+     - extracted macro
    * - Power with TEST off, oscillating, 1.8 V and 27 °C
      - at most 6 mW
-     - 3.41 mW
+     - 3.39 mW
      - ff
-     - extracted core
+     - extracted macro
    * - Bias and output CM settled to 1 % after the supply ramp
      - at most 100 µs
-     - 45.0 µs
+     - 44.9 µs
      - ss_hot
-     - extracted core
+     - extracted amplifier (devglass_amp)
    * - Model transresistance at 61 MHz against the transistors
      - at most 10 %
      - 0.04 %
      - every corner
-     - model, parameters from the extracted core
+     - model, parameters from the extracted macro
    * - Count on the model, 1024-cycle window, disk bonded
      - at most 1 count
      - 0.4
@@ -228,9 +228,9 @@ are the estimates of the upper SPICE level.
      - model
    * - Leeson phase-noise floor, stretch (an estimate)
      - at most −130 dBc/Hz
-     - −153.8 dBc/Hz, met
+     - −153.6 dBc/Hz, met
      - ff_hot
-     - model, noise from the extracted core
+     - model, noise from the extracted macro
    * - Self-checking logic bench and reset test in Icarus
      - 0 failures
      - 0
@@ -255,12 +255,13 @@ are the estimates of the upper SPICE level.
 Rows of our own
 ---------------
 
-Rows that the specification does not name but the design needs, all on the
-extracted core, from the same run. All are met but the clk edge shift for a
+Rows that the specification does not name but the design needs, from the
+same run: the whole-circuit rows on the extracted macro, the squarer's and
+the test mux's on their own extractions. All are met but the clk edge shift for a
 slow vdd step, which is met at tt and the fast corners and open at ss_cold
 and ss_hot (``signoff/pending``). The vbp ripple row reads
 against vdd_amp, the rail that the vbp mirror sits on since amp_supply was
-added. The drawn core's own rows (``signoff/core.toml``: each block alone)
+added. The leaves' own rows (``signoff/core.toml``: each block alone)
 are met as well, in the same CI run.
 
 .. list-table::
@@ -273,31 +274,31 @@ are met as well, in the same CI run.
      - Worst at
    * - clk edge shift against the disk current, slow 50 mV step of vdd
      - ±0.2 ps/mV
-     - −0.407 ps/mV, not met (−0.061 at tt, −0.058 at ff_cold, −0.023 at ff_hot)
-     - ss_cold (and ss_hot, −0.229)
+     - −0.511 ps/mV, not met (−0.079 at tt, −0.092 at ff_cold, −0.011 at ff_hot)
+     - ss_cold (and ss_hot, −0.242)
    * - The same for a step of vss, vdd riding on it
      - ±0.2 ps/mV
-     - −0.0008 ps/mV
-     - ss_cold
+     - +0.0010 ps/mV
+     - ss_hot
    * - clk period spread, peak-to-peak, with the logic bouncing the shared supply
      - at most 10 ps
-     - 2.49 ps (1.47 to 2.49)
+     - 7.54 ps (4.28 to 7.54)
      - ff_cold
    * - The same bench's spread with the logic idle, the measurement's floor
      - at most 2 ps
-     - 0.24 ps (0.14 to 0.24)
-     - ff_hot
+     - 0.13 ps (0.04 to 0.13)
+     - ss_hot
    * - vbn boost follower gate after start-up
      - at most 0.1 V
-     - 10.6 mV
+     - 10.5 mV
      - ss_hot
    * - vbp boost pull-down gate after start-up
      - at most 0.1 V
-     - 3.9 mV
+     - 3.8 mV
      - ss_hot
    * - Model's operating motional current against the transistors', Q 100 in both
      - at most 15 %
-     - 8.7 %
+     - 9.0 %
      - ss_hot
    * - Model's small-signal loop gain against the transistors' broken loop
      - at most 2 %
@@ -309,23 +310,23 @@ are met as well, in the same CI run.
      - every corner
    * - vdd_amp, the loads' rail, less the output CM, each psrr seed
      - at least 0.45 V
-     - 0.558 V
-     - ss_cold, seed 6
+     - 0.574 V
+     - ss_cold, seed 13
    * - Tail drain voltage, each psrr seed
      - at least 0.12 V
-     - 0.188 V
-     - tt, seed 3
+     - 0.196 V
+     - ss_hot, seed 2
    * - DM transresistance at 61 MHz, each psrr seed
      - at least 30 kΩ
      - 37.3 kΩ
-     - tt, seed 10
+     - tt, seed 7
    * - Amplitude change between two windows at the end of the duty run
      - ±1 %
-     - 0.074 %
+     - −0.078 %
      - ff_hot
    * - DM output shift from TEST off to TEST on, no tone
      - ±20 mV
-     - 0.017 mV
+     - 0.019 mV
      - ff_hot
    * - Supply current change of the amplifier and mux, TEST off to on
      - ±5 %
@@ -333,47 +334,59 @@ are met as well, in the same CI run.
      - ff_hot
    * - Supply current with en low, the reference's own aside
      - at most 5 µA
-     - 3.97 µA
+     - 3.93 µA
      - ff_hot
    * - Highest clk voltage with en low
      - at most 0.1 V
-     - 0.81 mV
+     - 0.68 mV
      - ff_hot
+   * - First clk edge after a DM kick into the inputs, no disk, TEST off
+     - at most 20 ns
+     - 1.52 ns
+     - ss_hot
+   * - Last clk edge after the kick, from the end of its second half
+     - at most 300 ns
+     - 82.5 ns
+     - ss_cold
+   * - clk swing from 0.8 to 1.1 µs after the kick
+     - at most 0.1 V
+     - 0.0001 mV
+     - ss_hot
    * - Squarer duty, 0.1 V peak, 0.55 V CM, 61 MHz
      - 45 to 55 %
-     - 51.43 %
+     - 52.62 %
      - ff_hot
    * - Squarer duty, 0.8 V peak, 0.9 V CM, 61 MHz
      - 45 to 55 %
-     - 51.43 %
-     - ss_hot
+     - 52.69 %
+     - ss_cold
    * - Squarer duty, 0.1 V peak, 50.3 MHz
      - 45 to 55 %
-     - 51.14 %
+     - 52.17 %
      - ff_hot
    * - Squarer duty after en rises
      - 45 to 55 %
-     - 51.43 %
-     - ss_hot
+     - 52.69 %
+     - ss_cold
    * - Squarer input-referred offset, each of 20 seeds at tt, ss_cold and ss_hot
      - ±90 mV
-     - +59.6 mV (−28.8 to +59.6)
-     - ss_hot, seed 15
+     - −83.9 mV (−83.9 to +62.5)
+     - tt, seed 20
    * - Capacitance the squarer adds to an output
      - at most 15 fF
-     - 10.9 fF
-     - ss_hot
+     - 14.86 fF
+     - ff_hot
    * - clk swing with no squarer input
      - at most 10 mV
      - 0 mV
      - every corner
    * - inp less inn capacitance, TEST off
      - ±1 fF
-     - −0.000001 fF
-     - ss_cold
+     - +0.0003 fF
+     - ff_cold
    * - Transmission gate on-resistance, inp at 0.9 V
      - at most 3 kΩ
-     - 2.39 kΩ
+     - 2.36 kΩ
      - ss_cold
    * - Tone current into inp under TEST, 0.4 V at 50.3 MHz
      - at least 14 µA
@@ -381,20 +394,20 @@ are met as well, in the same CI run.
      - ss_hot
    * - Tone current into inp with TEST off
      - at most 0.1 µA
-     - 0.004 µA
-     - ff_hot
+     - 0.037 µA
+     - ss_hot
    * - DC current into inp under TEST, no tone
      - ±100 pA
-     - −5.3 pA
+     - −4.3 pA
      - ff_hot
    * - vbn ripple against vss at 1 MHz, per volt on vdd
      - at most −50 dB
-     - −55.6 dB
-     - ss_cold
+     - −53.8 dB
+     - ff_hot
    * - vbp ripple against vdd_amp at 1 MHz, per volt on vdd
      - at most −50 dB
-     - −54.6 dB
-     - ss_cold
+     - −52.2 dB
+     - ff_cold
 
 Area and power
 --------------
@@ -411,12 +424,12 @@ test and clock pins on the top edge, and vdd and vss are metal3 straps across
 the macro that the LEF marks as power and ground. The count logic through the OpenROAD flow (sky130hd) has 3,166 µm² of
 standard cells on a die of 7,272 µm².
 
-Oscillating with TEST off at 1.8 V and 27 °C the IP draws 3.28 to 3.41 mW
-over the five process corners (power bench, extracted core, with the disk at
+Oscillating with TEST off at 1.8 V and 27 °C the IP draws 3.33 to 3.39 mW
+over the five process corners (power bench, extracted macro, with the disk at
 20 µA of motional current), counting the bench's 10 µA reference source and
 the clkbuf_4 load on clk, which share vdd in that bench. The rebuilt squarer
 takes about 0.35 mW more than the old one, mostly the line current of its
-output stage. With en low the IP draws at most 3.97 µA beside the
+output stage. With en low the IP draws at most 3.93 µA beside the
 reference's own current.
 
 Frequency pulling
@@ -424,8 +437,8 @@ Frequency pulling
 
 The amplifier's phase at the carrier moves the oscillation off the disk's
 series resonance by tan φ/(2Q). With the loop phase of the model at each
-corner (the model bench in the CI run of aee6958, parameters from the
-extracted core, the phase of the broken loop as the loopgain bench takes it)
+corner (the model bench in the CI run of 08d9a96, parameters from the
+extracted macro, the phase of the broken loop as the loopgain bench takes it)
 and Q = 130,000:
 
 .. list-table::
@@ -435,22 +448,22 @@ and Q = 130,000:
      - Loop phase
      - Pulling
    * - tt
-     - −26.2°
-     - −1.89 ppm
+     - −27.7°
+     - −2.02 ppm
    * - ss_cold
-     - −26.9°
-     - −1.95 ppm
+     - −28.4°
+     - −2.08 ppm
    * - ss_hot
-     - −30.4°
-     - −2.26 ppm
+     - −32.2°
+     - −2.42 ppm
    * - ff_cold
-     - −23.1°
-     - −1.64 ppm
+     - −24.4°
+     - −1.75 ppm
    * - ff_hot
-     - −26.0°
-     - −1.88 ppm
+     - −27.6°
+     - −2.01 ppm
 
-The spread over the corners, 0.62 ppm, is what the amplifier adds to the
+The spread over the corners, 0.67 ppm, is what the amplifier adds to the
 disk's own tolerance and drift.
 
 Model
@@ -460,7 +473,7 @@ Model
 chip simulations, with the pins of the analog part (en, test, vlevel,
 test_pad, inp, inn, outp, outn, clk) and, for its own bench, a DM probe
 current. Its parameter file comes from ngspice runs of the transistors, with
-the drawn core extracted, at one corner (``benches/model/characterise.py``,
+the macro extracted, at one corner (``benches/model/characterise.py``,
 the model bench). ``model/devglass_tt.par`` is the typical set.
 
 The amplifier is a DM two-port at the carrier: the input impedance Z11, the
@@ -471,7 +484,7 @@ that phasor at 61 MHz. At large signal, Z21 and Z11 are scaled and turned by
 complex describing functions, which the bench measures as the fundamentals of
 v(outp,outn) and v(inp,inn) for a 61 MHz DM input current of 2 to 170 µA with
 Rx across the outputs. At tt, with the limiter, the transresistance falls to
-0.59 of its linear value at 45 µA and to 0.29 at 80 µA, while the input
+0.58 of its linear value at 45 µA and to 0.29 at 80 µA, while the input
 impedance roughly doubles. The disk is an LC state rotated exactly by ω0 h on each step of
 256.148 ps (64 a cycle, a whole number of fs), loses exp(−π/Q) of its
 amplitude a cycle, and is driven by v(outp,outn) − v(inp,inn). The TEST path
@@ -481,23 +494,23 @@ crosses the squarer's offset, where S is the output's slope there and A the
 overdrive area of that edge, and an edge that would need more than a quarter
 period is dropped. The model bench fits the offset, the two delays and the two
 areas to the transistor squarer driven at 0.1, 0.4 and 1.6 V peak DM (the
-squarer_offset bench's deck). At tt the offset is +4.4 mV, the delays 0.12 ns
-rising and 0.29 ns falling, and the areas 0.014 and 0.015 V·ns. The TEST path
+squarer_offset bench's deck). At tt the offset is −0.4 mV, the delays 0.56 ns
+rising and 0.92 ns falling, and the areas 0.030 and 0.021 V·ns. The TEST path
 is a series RC wherever the measured admittance is one, which it is at every
 corner; an amplifier whose input has turned active, as under a swapped
 feedback, gives one that no RC makes, and the model then takes the path by
 its admittance at the tone frequency alone.
 
 After en rises the model waits the bias settling that the transistors show
-after an en step (21 to 39 µs), then grows from the disk's thermal amplitude,
+after an en step (22 to 39 µs), then grows from the disk's thermal amplitude,
 √(2kT/Lx). ``BONDED = 0`` removes the disk, and ``START_AT_AMPLITUDE`` starts
 the disk at the model's operating amplitude with the clock valid at once, for
 counts. vlevel above 0.1 V is flagged, because the level shunts are not
 characterised.
 
-The model bench at each corner, from the CI run of aee6958 (Q 130,000 unless
+The model bench at each corner, from the CI run of 08d9a96 (Q 130,000 unless
 said; the transistor rows are the model bench's own runs of the extracted
-core):
+macro):
 
 .. list-table::
    :header-rows: 1
@@ -509,89 +522,89 @@ core):
      - ff_cold
      - ff_hot
    * - Transresistance, model (kΩ)
-     - 38.42
-     - 42.32
-     - 44.86
-     - 31.75
-     - 33.59
+     - 38.55
+     - 42.44
+     - 45.07
+     - 31.82
+     - 33.69
    * - Transresistance, transistors with the bench's pads (kΩ)
-     - 38.41
-     - 42.30
-     - 44.85
-     - 31.74
-     - 33.57
+     - 38.54
+     - 42.42
+     - 45.05
+     - 31.81
+     - 33.68
    * - Loop gain, model (small signal)
-     - 2.040
-     - 2.264
-     - 2.284
-     - 1.713
-     - 1.745
+     - 2.017
+     - 2.240
+     - 2.250
+     - 1.698
+     - 1.725
    * - Loop gain, transistors, the loopgain bench's break
-     - 2.040
-     - 2.264
-     - 2.284
-     - 1.713
-     - 1.745
+     - 2.017
+     - 2.240
+     - 2.250
+     - 1.698
+     - 1.725
    * - Loop phase, model
-     - −26.2°
-     - −26.9°
-     - −30.4°
-     - −23.1°
-     - −26.0°
+     - −27.7°
+     - −28.4°
+     - −32.2°
+     - −24.4°
+     - −27.6°
    * - Operating current, model, Q 100 (µA)
-     - 40.3
-     - 41.6
-     - 37.1
-     - 42.3
-     - 37.9
-   * - Operating current, transistors, Q 100 (µA)
-     - 38.2
-     - 39.2
-     - 34.2
-     - 41.6
+     - 39.7
+     - 41.1
      - 36.4
+     - 41.9
+     - 37.3
+   * - Operating current, transistors, Q 100 (µA)
+     - 37.5
+     - 38.6
+     - 33.4
+     - 41.0
+     - 35.7
    * - Duty at the operating amplitude, model (%)
-     - 50.96
-     - 51.49
-     - 51.45
-     - 50.60
-     - 50.87
+     - 51.81
+     - 52.80
+     - 52.63
+     - 51.21
+     - 51.44
    * - Duty at the operating amplitude, transistors, Q 100 (%)
-     - 51.18
-     - 51.71
-     - 51.68
-     - 50.83
-     - 50.81
+     - 51.99
+     - 53.00
+     - 52.80
+     - 51.41
+     - 51.37
    * - τ (ms)
-     - 0.614
-     - 0.505
-     - 0.486
-     - 0.908
-     - 0.854
+     - 0.625
+     - 0.514
+     - 0.497
+     - 0.925
+     - 0.874
    * - Start-up to 90 % amplitude (ms)
-     - 8.4
-     - 7.0
-     - 6.6
-     - 12.6
-     - 11.6
+     - 8.6
+     - 7.1
+     - 6.8
+     - 12.9
+     - 11.9
    * - Bias settling after en (µs)
-     - 29.7
-     - 30.8
+     - 29.6
+     - 31.0
      - 39.1
-     - 21.1
+     - 21.8
      - 27.7
    * - Input noise current at the operating point (pA/√Hz)
-     - 0.667
-     - 0.561
-     - 0.693
-     - 0.629
-     - 0.773
+     - 0.670
+     - 0.563
+     - 0.696
+     - 0.631
+     - 0.776
    * - Phase-noise floor, estimate (dBc/Hz)
-     - −155.6
-     - −157.4
-     - −154.6
-     - −156.6
-     - −153.8
+     - −155.5
+     - −157.3
+     - −154.4
+     - −156.4
+     - −153.6
    * - Count, 1024-cycle window, bonded
      - 6246
      - 6246
@@ -617,7 +630,7 @@ Re Zamp against Rx. The counts are within one count of f0 times the window
 The transresistance agrees with the AC value within 0.05 % at every corner,
 which checks the fit, the step and the bench's own fundamental, not the
 transistors' large-signal behaviour. That is held by the operating current:
-with Q lowered to 100 in both, the model's oscillator settles within 1.9 to 8.7 % of
+with Q lowered to 100 in both, the model's oscillator settles within 2.1 to 9.0 % of
 the transistors'. The start-up time is the bias settling plus
 τ ln(0.9 A_op/A_seed), from τ = −2Lx/(Re Zamp + Rx) at small signal. It is
 an estimate, because the describing function's compression slows the last
@@ -628,11 +641,12 @@ operating amplitude, the growth took 8 % longer than the estimate
 testbench on 2026-12-23; ``test_growth_slowed_by_compression`` in
 ``tests/test_model.py`` holds the ratio between 1.02 and 1.2). The phase-noise floor is 10 log(i_n²/A_op²): half
 of the amplifier's input noise current (the .noise figure at the operating
-point, extracted core) is phase noise against the carrier's power. It is an
+point, extracted macro) is phase noise against the carrier's power. It is an
 estimate as well, because ngspice has no periodic noise analysis.
 
 On the transistors, the 300-cycle drift from a 20 µA preset and the model's
-agree at ff_cold within 0.005 % (implied loop gain 1.741 against 1.736), and
+agree at ff_cold within 0.003 % (+0.527 against +0.524 % in the CI run of
+08d9a96), and
 both show the same soft compression up to 30 µA (runs document, section
 "Linear edge at ff_cold").
 
@@ -651,7 +665,7 @@ changes.
    tester's 50 Ω.
 3. Wait for the clock: 100 µs before bonding (the bias settles within 45 µs at
    every corner), 20 ms after bonding (the model puts 90 % of the amplitude at
-   6.6 to 12.6 ms).
+   6.8 to 12.9 ms).
 4. Set win_short, then raise start after a falling clk_ref edge and lower it
    one cycle later. Call E the first rising edge at which start is high and W
    the window.
@@ -692,7 +706,7 @@ changes.
 
 One count in the 1024-cycle window is 160 ppm of frequency, so after bonding
 the tester's limit must add the disk's own tolerance. The amplifier's phase
-pulls the frequency by only −1.6 to −2.1 ppm (above). The 16-cycle TEST count
+pulls the frequency by only −1.7 to −2.4 ppm (above). The 16-cycle TEST count
 is run on the transistors with the count logic at every corner, and the
 1024-cycle counts on the model.
 
@@ -700,26 +714,24 @@ Plots
 -----
 
 Made by ``make plots SIGNOFF_RUN=… SIGNOFF_NAME=…`` (``doc/plot_datasheet.py``
-and ``doc/plot_layout.py``) on 2026-12-24, and each plot names its run in its
-lower right corner. The loop gain, the duty at the corners and the edge step
-come from the sign-off run of the clean-clone CI of aee6958, the run that the
-tables above quote. The plots' own runs were made at commit 2b5e458, which has
-the same circuits, benches and model parameters as aee6958; the last step,
-``doc/plot_datasheet.py``, was rerun by hand with the same settings once the
-CI of aee6958 had ended. The transresistance sweep (rt_sweep at the five corners), the
-duty over 8 mismatch seeds at tt (osc, ``crossings/devglass.toml``) and the
-model's growth at tt (``model/devglass_tt.par``) are runs of ``make plots``
-itself in ``build/plots/``.
+and ``doc/plot_layout.py``) on 2026-12-24 at commit 08d9a96, and each plot
+names its run in its lower right corner. The loop gain, the duty at the
+corners and the edge step come from the sign-off run of the clean-clone CI of
+08d9a96, the run that the tables above quote. The transresistance sweep
+(rt_sweep at the five corners), the duty over 8 mismatch seeds at tt (osc,
+``crossings/devglass.toml``) and the model's growth at tt
+(``model/devglass_tt.par``) are runs of ``make plots`` itself in
+``build/plots/``.
 
 .. figure:: loop_gain.png
 
    Loop gain |T| cos φ and loop phase at 61 MHz over the corners (loopgain,
-   extracted core).
+   extracted macro).
 
 .. figure:: transresistance.png
 
    DM transresistance with the pads and the disk's feedthrough against
-   frequency (rt_sweep, extracted core).
+   frequency (rt_sweep, extracted macro).
 
 .. figure:: startup_envelope.png
 
@@ -729,12 +741,12 @@ itself in ``build/plots/``.
 .. figure:: duty.png
 
    Clock duty at the operating amplitude over the corners and over 8 seeds
-   at tt (osc, extracted core).
+   at tt (osc, extracted macro).
 
 .. figure:: edge_step.png
 
    The clk edge against the disk current, period by period, while vdd steps
-   up by 50 mV and back, at the five corners (edge_step, extracted core).
+   up by 50 mV and back, at the five corners (edge_step, extracted macro).
 
 .. figure:: macro_layout.png
 

@@ -356,9 +356,9 @@ the level control are not built yet, and say so.
        blocks are estimates, so there is no macro for a chip team to place
        and signoff's own table labels the rows as met on the schematic.
      - medium
-     - The whole macro: the seven leaves drawn, devglass_amp and devglass
-       assembled with their routes at explicit coordinates, a LEF with the
-       supply straps marked. Every whole-circuit bench simulates one
+     - The whole macro: the eight leaves drawn (the limiter among them),
+       devglass_amp and devglass assembled with their routes at explicit
+       coordinates, a LEF with the supply straps marked. Every whole-circuit bench simulates one
        extraction of the macro, with each transistor's parallel fingers
        merged, and the kit's clock buffers are extracted too.
      - ``signoff/core.toml`` (DRC, LVS and extraction of every leaf and both

@@ -230,6 +230,12 @@ took 120 periods, the last two the 60 of CI.
      - 1.61 ps
      - 2.49 ps
      - 2.18 ps
+   * - The extracted macro, 40 µA (CI run of 08d9a96)
+     - 5.82 ps
+     - 5.69 ps
+     - 4.28 ps
+     - 7.54 ps
+     - 6.13 ps
 
 The floor with the logic idle was 1 to 1.2 ps in every run. That was the
 rounding of each edge to the six digits that meas keeps, 1 ps after 1 µs (see
@@ -284,6 +290,14 @@ corner but ff_cold, where it rose to 8.2 ps (7.6 ps in the CI run of
 32 µm limiter and the preset at 40 µA, near the operating current that the
 limiter sets, the CI run of aee6958 reads 1.5 to 2.5 ps with the logic
 switching and 0.14 to 0.24 ps idle, for 20 to 40 mV of bounce.
+
+On the extracted macro the spread with the logic switching rose to 4.3 to
+7.5 ps for the same bounce (34, 20, 26, 38 and 41 mV at tt, ss_cold, ss_hot,
+ff_cold and ff_hot), within our 10 ps, and the idle floor fell to 0.04 to
+0.13 ps (the CI run of 08d9a96). The bench prints only the clk periods, so how
+the rise divides between the amplifier and the drawn squarer, whose delays at
+tt grew from 0.12 and 0.29 ns to 0.56 and 0.92 ns (the model bench's fit),
+was not run down.
 
 Slow supply step
 ----------------
@@ -385,6 +399,26 @@ share in brackets where it was printed.
      - −0.0002
      - −0.00002
      - 0.00006
+   * - The extracted macro, 40 µA, the CI run of 08d9a96
+     - −0.079 (−0.067)
+     - −0.511 (−0.248)
+     - −0.242 (−0.192)
+     - −0.092 (−0.040)
+     - −0.011 (−0.048)
+   * - The same, vss step
+     - 0.0002
+     - −0.00006
+     - 0.0010
+     - −0.00002
+     - 0.0001
+
+On the extracted macro the DM share is within 0.02 ps/mV of the estimated
+routes' at every corner, but the squarer's share (the clk shift less the DM
+share) at ss_cold grew from −0.14 to −0.26 ps/mV. The drawn squarer is also
+slower: the model bench's fit at tt puts its delays at 0.56 ns rising and
+0.92 ns falling, against 0.12 and 0.29 ns on its schematic with wire
+estimates. Which of its
+drawn nodes carries the added shift was not run down.
 
 The limiter takes the amplifier's excess current near 0.9 V of DM swing, a
 level set by nfet thresholds to the common mode, and at rest it carries
@@ -581,8 +615,9 @@ and ``layout/devglass.tcl`` adds the mux and the squarer, each route at explicit
 coordinates.
 
 ``signoff extract signoff/core.toml`` writes the flat netlists below
-(capacitance only). The couplings that add to the disk's 8 fF of feedthrough,
-and those from clk to the inputs:
+(capacitance only), here from the layouts of 08d9a96, whose clean-clone CI
+run printed the same areas in its core configuration. The couplings that add
+to the disk's 8 fF of feedthrough, and those from clk to the inputs:
 
 .. list-table::
    :header-rows: 1
@@ -643,10 +678,11 @@ outp to inp and outn to inn are each under 1 fF and 0.040 fF apart, within the
 outp run passed over feedback's inp side (see the design note on the output
 balance). The extraction holds no capacitance from clk to inp or inn: clk
 leaves the squarer's right edge and runs up the macro's right edge, 215 µm
-from the inputs, and the nearest coupling of clk to the loop is 0.005 fF to
+from the inputs, and the nearest coupling of clk to the loop is 0.003 fF to
 outn inside the squarer. ``clk_quiet`` kicks the inputs with no disk and TEST
-off and reads clk falling still within 90 to 110 ns of the kick at every
-corner.
+off and reads the first clk edge 1.2 to 1.5 ns after the kick and the last
+66 to 82 ns after the kick's second half, then no swing, at every corner (the
+CI run of 08d9a96).
 
 Which netlist each bench simulates, read from the ``cells.spice`` of each run:
 the whole-circuit benches (osc, bounce, edge_step, loopgain, spurious, psrr,
@@ -792,6 +828,19 @@ they were added, on ``signoff sim`` runs beside other work, they came to about
 aee6958, with the same benches, took 23 min 47 s: 1,235 s of spec check and
 156 s of faults, and ended in SIGNOFF OPEN for devglass (the edge_vdd row on
 the pending list) and SIGNOFF PASS for core.
+
+With the whole macro drawn, the whole-circuit benches simulate its merged
+extraction (109 transistors) in place of about 570 finger instances. The
+clean-clone CI run of 08d9a96 took 20 min 50 s: 991 s of spec check and 187 s
+of faults. Its transistor runs came to about 6,600 run-seconds, read as the
+time from each run's deck to the end of its log: squarer_offset 1,623 (60 runs
+on the squarer's own extraction, whose fingers are not merged), bounce 1,340,
+squarer_duty 1,197, osc 704, edge_step 444 and testmode 379. Its faults check
+failed on vbp_filter_to_vss, whose build step remade the bias filter's layout
+but not the macro's extraction, so every run of the fault stopped on a netlist
+that no longer matched the layout; the fault now builds with ``make
+extraction``. The clean-clone CI run of FINALRUN took FINALTIME: FINALSPEC s of
+spec check and FINALFAULTS s of faults.
 
 Tried and not kept:
 
