@@ -41,8 +41,9 @@ build/layout/%.gds: layout/%.tcl
 
 # The upper levels read their leaves' GDS
 AMP_LEAVES := bias_filter amp_supply tia_core feedback cmfb limiter
-build/layout/devglass_amp.gds: $(AMP_LEAVES:%=build/layout/%.gds)
-build/layout/devglass.gds: build/layout/devglass_amp.gds build/layout/squarer.gds build/layout/test_mux.gds
+build/layout/devglass_amp.gds: $(AMP_LEAVES:%=build/layout/%.gds) layout/procs/assembly.tcl
+build/layout/devglass.gds: build/layout/devglass_amp.gds build/layout/squarer.gds build/layout/test_mux.gds \
+  layout/procs/assembly.tcl
 
 rtl: build/devglass_count.vvp
 

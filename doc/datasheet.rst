@@ -714,8 +714,10 @@ Plots
 -----
 
 Made by ``make plots SIGNOFF_RUN=… SIGNOFF_NAME=…`` (``doc/plot_datasheet.py``
-and ``doc/plot_layout.py``) on 2026-12-24 at commit 08d9a96, and each plot
-names its run in its lower right corner. The loop gain, the duty at the
+and ``doc/plot_layout.py``) on 2026-12-24, and each plot names its run in its
+lower right corner. Its own runs started at commit 08d9a96 and its last step
+ran at ebfb09d, whose name the plots carry; the two differ only in documents
+and a fault's build step. The loop gain, the duty at the
 corners and the edge step come from the sign-off run of the clean-clone CI of
 08d9a96, the run that the tables above quote. The transresistance sweep
 (rt_sweep at the five corners), the duty over 8 mismatch seeds at tt (osc,

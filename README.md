@@ -194,7 +194,7 @@ and TEMP.
 |---|---|
 | `xschem/` | leaf cells: tia_core, feedback, cmfb, bias_filter, amp_supply, limiter, squarer, test_mux |
 | `spice/` | upper levels devglass_amp and devglass, against which LVS compares the drawn macro |
-| `layout/` | Magic Tcl scripts that draw the eight leaves and the two upper levels, devglass_amp and devglass |
+| `layout/` | Magic Tcl scripts that draw the eight leaves and the two upper levels, devglass_amp and devglass, which share the drawing procedures in `layout/procs/` |
 | `rtl/` | count logic and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model and its parameters at tt |
 | `flow/` | the OpenROAD flow script, design configuration and constraints of the count logic |
