@@ -839,8 +839,9 @@ squarer_duty 1,197, osc 704, edge_step 444 and testmode 379. Its faults check
 failed on vbp_filter_to_vss, whose build step remade the bias filter's layout
 but not the macro's extraction, so every run of the fault stopped on a netlist
 that no longer matched the layout; the fault now builds with ``make
-extraction``. The clean-clone CI run of FINALRUN took FINALTIME: FINALSPEC s of
-spec check and FINALFAULTS s of faults.
+extraction``. The clean-clone CI run of 7ba9fdb took 17 min 46 s: 842 s of
+spec check and 171 s of faults, every fault caught, with the same figures as
+the run of 08d9a96 in every row and seed.
 
 Tried and not kept:
 

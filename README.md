@@ -48,7 +48,8 @@ taken from the macro's. The figures come from `.ci/run` on a clean clone of
 commit 08d9a96 on 2026-12-24, over the five corners of the specification;
 each is the worst over the corners (and over the 20 mismatch seeds where the
 row has them). That run's sign-off failed on one planted fault, whose build
-step did not yet remake the macro's extraction; the fix changes no figure.
+step did not yet remake the macro's extraction; the clean-clone run of
+7ba9fdb, with the fix, gave the same figures in every row and seed.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -154,8 +155,8 @@ rows of the whole IP, whose output streams, and `core.toml` for DRC, LVS,
 extraction and the LEF of the drawn cells with one row on each leaf alone, whose log
 (`build/logs/core.log`) is printed once both have ended. CI calls
 it from `.ci/run`, which installs what is missing first. On 2026-12-24
-`.ci/run` on a clean clone of commit FINALRUN, with an empty HOME, took
-FINALTIME on this machine's 8 cores (FINALSPEC s of benches and FINALFAULTS s of
+`.ci/run` on a clean clone of commit 7ba9fdb, with an empty HOME, took
+17 min 46 s on this machine's 8 cores (842 s of benches and 171 s of
 faults in devglass.toml). It ended in SIGNOFF OPEN for devglass.toml, whose
 one failing row is on `signoff/pending`, and SIGNOFF PASS for core.toml. The
 whole-circuit benches simulate the merged extraction of the macro, 109
@@ -163,8 +164,9 @@ transistors, faster than the leaves' extractions before (the runs document,
 section "The whole macro"). The machine's pace varies: the run of 3a53ac2
 took 29 min 57 s at its slowest pace, with osc at 472 to 501 s a corner
 against 301 to 311 s in a faster run of the same decks.
-Most of the time is the whole-circuit osc, testmode, bounce and edge step runs
-at five corners; the runs document, section "Time of the whole-circuit benches", has
+Most of the time is the squarer's offset and duty runs, on its own extraction
+with every finger, and the whole-circuit bounce, osc and edge step runs at five
+corners; the runs document, section "Time of the whole-circuit benches", has
 the changes that brought it down from 31 min 6 s and those tried and not kept.
 
 ## Make targets
