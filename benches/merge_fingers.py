@@ -13,6 +13,8 @@ capacitors among them, is kept as it is.
 import sys
 from pathlib import Path
 
+from spice_netlist import logical_lines
+
 SUMMED = ("ad", "as", "pd", "ps")
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
@@ -45,12 +47,7 @@ def parameters(fields, line):
 
 def merge(text):
     """The netlist with each group of parallel fingers as one transistor."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
+    lines = logical_lines(text)
     out = []
     groups = {}
     fingers = 0

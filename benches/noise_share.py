@@ -4,6 +4,8 @@ import os
 import sys
 from pathlib import Path
 
+from spice_netlist import read_subckts
+
 # The macro is one flat extraction, so the Rf segments are found in the
 # bench's cell netlist: feedback's poly resistors, each with an end on an
 # amplifier input or output. Totals only: each resistor also lists its 1/f
@@ -14,18 +16,9 @@ PARTS = ("_1overf", "_thermal")
 
 
 def rf_instances(path, top="devglass"):
-    names = []
-    inside = False
-    for line in Path(path).read_text().splitlines():
-        fields = line.lower().split()
-        if not fields:
-            continue
-        if fields[0] == ".subckt":
-            inside = fields[1] == top
-        elif fields[0].startswith(".ends"):
-            inside = False
-        elif inside and fields[0].startswith("x") and MODEL in fields and ENDS & set(fields[1:3]):
-            names.append(fields[0])
+    _, lines = read_subckts(path).get(top, ([], []))
+    names = [fields[0] for fields in lines
+             if fields[0].startswith("x") and MODEL in fields and ENDS & set(fields[1:3])]
     if not names:
         raise ValueError(f"{path}: no feedback resistors in {top}")
     return names

@@ -13,6 +13,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from spice_netlist import read_subckts
+
 # Nets of the subcircuit written, as the macro's flat netlist names them
 ROUTES = {
     "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
@@ -21,33 +23,6 @@ ROUTES = {
 }
 PAIRS = [("outp", "inp"), ("outn", "inn"), ("outp", "inn"), ("outn", "inp")]
 VALUE = re.compile(r"^[0-9.]+(e[-+]?[0-9]+)?$", re.IGNORECASE)
-
-
-def read_subckts(path):
-    """Subcircuit name -> (ports, instance lines), from a SPICE file."""
-    text = Path(path).read_text()
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    subckts = {}
-    current = None
-    for line in lines:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        head = fields[0].lower()
-        if head == ".subckt":
-            current = fields[1].lower()
-            ports = [f.lower() for f in fields[2:] if "=" not in f]
-            subckts[current] = (ports, [])
-        elif head.startswith(".ends"):
-            current = None
-        elif current is not None:
-            subckts[current][1].append([f.lower() for f in fields])
-    return subckts
 
 
 def capacitances(path):
